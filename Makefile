@@ -1,0 +1,40 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/subtank.toml
+# Oversubscribed on purpose: every run starts at once, so the longest benches are not queued behind the short ones
+JOBS ?= 40
+
+.PHONY: all setup rtl test logic packet signoff sim records record-cost record-step record-tank clean
+
+all: rtl
+
+setup:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet pytest
+	@for tool in ngspice iverilog vvp $(SIGNOFF); do command -v $$tool >/dev/null || { echo "missing tool: $$tool" >&2; exit 1; }; done
+
+# RTL FOR CO-SIMULATION
+rtl: build/rtl/subtank_ctrl_cosim.vvp
+
+build/rtl/subtank_ctrl_cosim.vvp: rtl/subtank_ctrl.sv rtl/subtank_ctrl_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
+
+# TESTS
+test: setup rtl
+	$(PYTHON) -m pytest -q tests
+
+logic: setup
+	bash tests/rtl/run.sh
+
+# BENCHES
+packet: setup rtl
+	$(SIGNOFF) sim $(CONFIG) packet --corner tt
+
+sim: setup rtl
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
+
+signoff: setup rtl
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+clean:
+	rm -rf build

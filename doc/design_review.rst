@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was read against the specification before any circuit was drawn, and the faults below were worked by hand from its numbers. Each row gives the failing case, how much it matters, what the design does about it, and the check that covers it. A second reading of the plan added the cases numbered R2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At a 15 ps trapezoidal step the 2.41 GHz tank moves down by about 10 MHz, eight half bandwidths, so gain reads about 18 dB low and channel 1 rejection about 13 dB low.
+     - blocking
+     - Trapezoidal integration only. The maximum step is 2 ps for gain and rejection and 3 ps for the eye benches, with the error stated in each deck.
+     - ``make record-step`` (rf_ch1 at 2 ps against 1 ps, tt, within 0.2 dB)
+   * - 2
+     - At a correct step a 1 us transient is 0.5 M points and the packet about 4.3 M, which can take longer than CI allows.
+     - blocking
+     - Measure the cost per point on the first whole-chain deck, use 101 patterns, start every run at once so the long ones are not queued, record CI's time, and never coarsen the step.
+     - ``make record-cost`` and the CI wall time in the README
+   * - 3
+     - One Q-1000 tank rejects a tone 60 MHz above it by only 28 to 30 dB (channel 1). Channel 2 is safe because its own series resonance sits near 2.41 GHz.
+     - blocking
+     - A Q cell of about 1.8 on each channel, coupling capacitors near 50 fF, and at most 10 fF of corner-dependent tank capacitance.
+     - rejection_ch1 at every corner, tank_stability, ``make record-tank``
+   * - 4
+     - With an rhigh reference against rppd loads the servo corner spreads from 172 kHz to 1.75 MHz and gain at ss drops towards 45 dB.
+     - blocking
+     - The beta multiplier uses rppd and weak-inversion NMOS like the IF pairs, so gm times R holds over corners.
+     - servo_corner and the gain rows at every corner
+   * - 5
+     - SERVO_FAST ended at 1.75 us while the bias may still be starting, so a die with offset settles late.
+     - major
+     - SERVO_FAST over cycles 40 to 72, the integrator held at its common mode while RX_EN is low, and a bias start under 1 us.
+     - startup_mismatch (10 samples), bias_start
+   * - 6
+     - With the LO static the switching pair amplifies its own mismatch four to six times, about 30 mV sigma at the IF input, and the servo rails.
+     - major
+     - A servo range of about 100 mV at the IF input, injected at the mixer loads.
+     - startup_mismatch, if_offset
+   * - 7
+     - Eye benches that send bits before READY see the receiver still starting.
+     - major
+     - Benches start at the enable pin and send data after READY, with a 1 us guard after a channel change.
+     - burst_eye, packet_eye
+   * - 8
+     - An idle tank pulled to VDD steps the mixer gate by several hundred millivolts at a channel change.
+     - major
+     - The idle tank is switched to a decoupled replica of its operating level, the load gate is held at the replica gate voltage, and READY stays low for 20 cycles after a change.
+     - packet_eye, lna_change
+   * - 9
+     - The self-biased PMOS load is an active inductor that rings with the tank capacitance at about 17 MHz for 0.3 to 0.5 us at every enable.
+     - moderate
+     - R_B C_B is made the dominant pole (about 3 us), with the gate pre-biased so that the slow pole adds no slewing.
+     - load_damping
+   * - 10
+     - A LO pulse that starts at one rail puts all mixer current in one load at the operating point, and the servo is still recovering in the measurement window.
+     - blocking
+     - The LO sits at VDD/2 for the operating point and starts at t = 0, SERVO_FAST is high for the first 0.3 us, and a gain measurement fails when the window's differential DC exceeds 10 mV.
+     - unit tests of the measurement module, gain rows
+   * - 11
+     - The LO residue at the first IF gate, 20 to 29 mV after one pole, compresses IF stage 1 by up to 0.8 dB.
+     - moderate
+     - A second pole before the IF chain keeps the residue under 5 mV.
+     - if_block (residue printed), gain rows
+   * - 12
+     - With the servo open any sample above about 4.6 mV clips the chain, so output over gain misreads the open offset.
+     - cosmetic
+     - The open offset is the input that nulls the output, found by a .dc sweep.
+     - if_offset_open (stretch row)
+   * - 13
+     - Counting 120 cycles after the synchroniser puts READY at 6.1 us.
+     - cosmetic
+     - The count starts at the enable pin.
+     - RTL bench (tests/rtl), ctrl_check
+   * - R2.1
+     - With channel 1 selected the idle channel's PMOS load still sources 100 uA into the replica, which rises by about 150 mV, and after a change the load gate needs about 1 us to recover through R_B.
+     - major
+     - A PMOS switch in each load's source, off while the channel is idle, a scaled copy of it in the replica, and the load gate held at the replica voltage.
+     - lna_change at ss_cold, packet_eye

@@ -1,0 +1,29 @@
+.subckt subtank VDD VSS RFIN TANK1 TANK2 LOP LON DET_OUT DET_REF BIAS_EN LNA_EN1 LNA_EN2 RX_EN SERVO_FAST
+
+* BIAS
+xbias VDD VSS BIAS_EN VBN VG_LNA VG_MIX VREP bias
+
+* LNA CHANNELS
+xlna1 VDD VSS RFIN TANK1 MIXIN LNA_EN1 VG_LNA VREP VBN lna
+xlna2 VDD VSS RFIN TANK2 MIXIN LNA_EN2 VG_LNA VREP VBN lna
+
+* MIXER
+xmixer VDD VSS MIXIN LOP LON VG_MIX LDP LDN IFP IFN mixer
+
+* IF CHAIN AND SERVO
+xif VDD VSS IFP IFN IFOP IFON LDP LDN VBN RX_EN SERVO_FAST ifchain
+
+* DETECTOR
+xdet VDD VSS IFOP IFON DET_OUT DET_REF VBN detector
+
+* WIRE ESTIMATES
+* The two LNA outputs meet at the mixer gate over about 60 um of Metal3 each
+cw_mixin MIXIN VSS 6f
+* RFIN runs from the pad to both input capacitors
+cw_rfin RFIN VSS 15f
+* Bias lines cross the die to every block
+cw_vbn VBN VSS 20f
+cw_vglna VG_LNA VSS 10f
+cw_vgmix VG_MIX VSS 10f
+cw_vrep VREP VSS 15f
+.ends subtank
