@@ -4,7 +4,9 @@ CONFIG := signoff/subtank.toml
 # Oversubscribed on purpose: every run starts at once, so the longest benches are not queued behind the short ones
 JOBS ?= 40
 
-.PHONY: all setup rtl test logic packet signoff sim records record-cost record-step record-tank clean
+.PHONY: all setup rtl test logic packet burst signoff sim records record-cost record-step record-tank clean
+LONG := bench/long/subtank.toml
+ALL_CORNERS := tt,ss_cold,ff_hot
 
 all: rtl
 
@@ -27,14 +29,24 @@ logic: setup
 	bash tests/rtl/run.sh
 
 # BENCHES
+# The eye benches take hours at their 3 ps step, so they run from their own configuration, outside CI
 packet: setup rtl
-	$(SIGNOFF) sim $(CONFIG) packet --corner tt
+	$(SIGNOFF) sim $(LONG) packet --corner tt
+
+burst: setup rtl
+	$(SIGNOFF) sim $(LONG) burst --corner $(or $(CORNER),$(ALL_CORNERS))
 
 sim: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
 signoff: setup rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# RECORDS FOR THE DESIGN REVIEW
+records: record-cost record-step record-tank
+
+record-cost record-step record-tank: record-%: setup rtl
+	$(PYTHON) -m subtank.records $*
 
 clean:
 	rm -rf build

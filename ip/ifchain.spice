@@ -1,11 +1,11 @@
 .subckt ifchain VDD VSS INP INN OUTP OUTN INJP INJN VBN RX_EN SERVO_FAST
 
 * STAGE 1
-xm1p o1n INP t1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
+xm1p o1n INP t1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u ; weak inversion at 7.5 uA, gm/Id about 24
 xm1n o1p INN t1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
-xr1p VDD o1p VSS rppd w=1u l=96u b=0
+xr1p VDD o1p VSS rppd w=1u l=96u b=0 ; about 25 kOhm, 10.4 dB a stage
 xr1n VDD o1n VSS rppd w=1u l=96u b=0
-xt1 t1 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u
+xt1 t1 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15 uA
 
 * STAGE 2
 xm2p o2n o1p t2 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
@@ -22,28 +22,29 @@ xr3n VDD OUTN VSS rppd w=1u l=96u b=0
 xt3 t3 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u
 
 * SERVO INTEGRATOR
-* lossy RC on each side into one differential capacitor, split in two cross-connected halves
-xrbp OUTP xp VSS rhigh w=0.5u l=272u b=0
+* Lossy RC on each side into one differential capacitor, split in two cross-connected halves so that
+* each node carries one bottom plate.
+xrbp OUTP xp VSS rhigh w=0.5u l=272u b=0 ; about 0.9 MOhm, bypassed in fast mode
 xrbn OUTN xn VSS rhigh w=0.5u l=272u b=0
-xrap xp SP VSS rhigh w=0.5u l=24u b=0
+xrap xp SP VSS rhigh w=0.5u l=24u b=0 ; about 80 kOhm, sets the fast-mode corner
 xran xn SN VSS rhigh w=0.5u l=24u b=0
-xcda SP SN cap_cmim w=58u l=58u
+xcda SP SN cap_cmim w=58u l=58u ; 5 pF
 xcdb SN SP cap_cmim w=58u l=58u
 
 * FAST MODE
-* the PMOS bypass needs an inverted control, made by one NMOS and a pull-up that draws current only in fast mode
-xinv fastb SERVO_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=.17p ad=.17p ps=1.7u pd=1.7u
-xrpu VDD fastb VSS rhigh w=0.5u l=170u b=0
-xfsp OUTP fastb xp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
+* The PMOS bypass needs an inverted control. One NMOS and a pull-up make it, and draw current only in fast mode.
+xinv fastb SERVO_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=.17p ad=.17p ps=1.7u pd=1.7u ; minimum size
+xrpu VDD fastb VSS rhigh w=0.5u l=170u b=0 ; about 0.5 MOhm, 2.4 uA while fast
+xfsp OUTP fastb xp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; on resistance well below the remaining resistor
 xfsn OUTN fastb xn VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
 
 * HOLD
-xhold SP RX_EN SN VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
+xhold SP RX_EN SN VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; minimum size
 
 * INJECTION PAIR
-xinjp INJP SP ts VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8.7u
+xinjp INJP SP ts VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8.7u ; VGS about 0.33 V keeps the drain above the tail
 xinjn INJN SN ts VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xts ts VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u
+xts ts VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15 uA, about 200 mV of range at the mixer loads
 
 * WIRE ESTIMATES
 cwo1p o1p VSS 5f

@@ -1,0 +1,19 @@
+# Mixer conversion gain below 14 dB
+
+## What failed
+
+With 12 kOhm loads the mixer gave 9.8 dB from MIXIN to the first IF gates in the if_block bench at tt, against about 14 dB planned.
+
+## Cause
+
+The same mixer scaled to a 244 MHz LO gives 13.1 dB, close to (2/pi) gm R_L less the load pole, so about 2.3 dB is lost at 2.44 GHz alone.
+The RF current is shared with the capacitance of the switch common node (about 30 fF against 1/gm of the on switch), and the 40 ps LO edges take a fifth of each half period.
+Smaller switches do not help (4 um switches gave the same gain), because their 1/gm rises as their capacitance falls.
+A further 0.5 dB is lost in the two output poles and in the first IF pair's gate capacitance.
+
+## Fix
+
+The loads were raised to `l=54u` (about 14 kOhm) and the first-pole capacitors reduced to keep the pole near 100 MHz, which gains about 1 dB.
+Higher loads are not taken, because the load level also sets the drain headroom of the servo injection pair, which is near 0.15 V at tt.
+The coupling divider at MIXIN loses 7.3 dB rather than the planned 9 dB, which recovers part of the shortfall at the chain level.
+The remaining gap is open and is carried in the block's figures.
