@@ -6,7 +6,7 @@ vss VSS 0 0
 xbias VDD VSS VDD VBN VG_LNA VG_MIX VREP bias
 
 * CONTROL PINS
-* through about a buffer's output resistance, SERVO_FAST for the first 0.3 us
+* Each pin is driven through about a buffer's output resistance, with SERVO_FAST high for the first 0.3 us.
 vrx rx_src 0 {vdd}
 rrx rx_src RX_EN 1k
 vfast fast_src 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
@@ -21,7 +21,8 @@ rlop lops LOP 50
 rlon lons LON 50
 
 * RF TONE
-* 50 ohm source into the selected channel's coupling capacitor; the idle channel's capacitor goes to its shorted tank
+* The 50 ohm source feeds the selected channel's coupling capacitor, and the idle channel's capacitor
+* returns to its tank, which is shorted at RF.
 vrf rfsrc 0 dc 0 sin(0 0.75m 2.41g 0.4u 0)
 rrf rfsrc rfin 50
 ccpl_sel rfin MIXIN 50f

@@ -7,12 +7,12 @@ vrx RX_EN 0 {vdd}
 vfast SERVO_FAST 0 0
 xbias VDD VSS VDD VBN VG_LNA VG_MIX VREP bias
 
-* LO static at common mode
+* LO STATIC AT COMMON MODE
 vlop LOP 0 {vdd/2}
 vlon LON 0 {vdd/2}
 
 * CHAIN WITH THE MIXER AS SOURCE AND LOAD
-* vtp carries the AC test signal and the DC nulling sweep, in series with the chain input
+* vtp carries the AC test signal and the DC nulling sweep in series with the chain input.
 xmix VDD VSS MIXIN LOP LON VG_MIX LDP LDN IFP IFN mixer
 ccpl_sel MIXIN 0 50f
 ccpl_idle MIXIN 0 50f
@@ -37,7 +37,7 @@ set offset_mv = $&offset
 set chain_gain_db = $&gain_db
 
 * SERVO HELD OPEN
-* RX_EN low shorts the integrator, so the output is nulled by the input alone
+* RX_EN low holds the integrator at its common mode, so the output is nulled by the input alone.
 alter vrx dc = 0
 dc vtp -0.2 0.2 0.1m
 let vout = v(OUTP) - v(OUTN)

@@ -7,12 +7,12 @@ vrx RX_EN 0 {vdd}
 vfast SERVO_FAST 0 0
 xbias VDD VSS VDD VBN VG_LNA VG_MIX VREP bias
 
-* LO static at common mode
+* LO STATIC AT COMMON MODE
 vlop LOP 0 {vdd/2}
 vlon LON 0 {vdd/2}
 
 * CLOSED LOOP
-* a differential test voltage in series between the mixer poles and the chain input
+* A differential test voltage sits in series between the mixer poles and the chain input.
 xmixc VDD VSS mixinc LOP LON VG_MIX ldpc ldnc ifpc ifnc mixer
 ccpl1 mixinc 0 50f
 ccpl2 mixinc 0 50f
@@ -24,8 +24,8 @@ cdoc detoc 0 1p
 cdrc detrc 0 1p
 
 * BROKEN LOOP
-* the injection currents are open at AC through the inductors and run into large capacitors,
-* while a differential test current drives the mixer loads, so the operating point is the closed one
+* The injection currents are opened at AC by the inductors and run into large capacitors, while a
+* differential test current drives the mixer loads. The operating point stays that of the closed loop.
 xmixb VDD VSS mixinb LOP LON VG_MIX ldpb ldnb ifpb ifnb mixer
 ccpl3 mixinb 0 50f
 ccpl4 mixinb 0 50f

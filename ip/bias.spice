@@ -15,11 +15,11 @@ XMPL VG_LNA PG VDD VDD sg13_lv_pmos w=2.1u l=1u ng=1 as=0.714p ad=0.714p ps=4.88
 XMNL VG_LNA VG_LNA VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u
 
 * LOAD REPLICA
-* One fortieth of an LNA load with its source switch, sunk by half a unit. It is kept out of the
+* One fortieth of an LNA load with its source switch, sunk by a trimmed sink on VBN. It is kept out of the
 * core loop because an idle tank and its C_B hang on VREP and would otherwise disturb the reference.
 XMSR SR VSS VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMPR VREP VREP SR VDD sg13_lv_pmos w=0.55u l=0.5u ng=1 as=0.187p ad=0.187p ps=1.78u pd=1.78u
-XMNR VREP VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMNR VREP VBN VSS VSS sg13_lv_nmos w=2.33u l=1u ng=1 as=0.79p ad=0.79p ps=5.34u pd=5.34u
 XCREP VREP VDD cap_cmim w=50u l=50u
 
 * START-UP AND ENABLE

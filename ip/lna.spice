@@ -1,8 +1,9 @@
 .subckt lna VDD VSS RFIN TANK OUT EN VG_LNA VREP VBN
 
 * ENABLE INVERTER
-XMIN ENB EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMIP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN ENI EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP ENI EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XREN ENI ENB VSS rhigh w=0.5u l=34u b=0
 XCEN ENB VSS cap_cmim w=10u l=10u
 
 * INPUT DEVICE
@@ -16,9 +17,9 @@ XM1 X GATE VSS VSS sg13_lv_nmos w=34.8u l=0.2u ng=29 as=11.83p ad=11.83p ps=70.2
 XM2 TANK CASC X VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u
 XCQ TANK X cap_cmim w=12u l=12u
 XCX X VSS cap_cmim w=6u l=6u
-XRC1 EN CASC VSS rhigh w=0.5u l=100u b=0
-XRC2 CASC VSS VSS rhigh w=0.5u l=240u b=0
-XCC CASC VSS cap_cmim w=30u l=30u
+XRC1 EN CASC VSS rhigh w=0.5u l=25u b=0
+XRC2 CASC VSS VSS rhigh w=0.5u l=60u b=0
+XCC CASC VSS cap_cmim w=14u l=14u
 
 * SELF-BIASED LOAD
 XMSW SRC ENB VDD VDD sg13_lv_pmos w=32u l=0.13u ng=40 as=10.88p ad=10.88p ps=64.68u pd=64.68u

@@ -16,4 +16,13 @@ A further 0.5 dB is lost in the two output poles and in the first IF pair's gate
 The loads were raised to `l=54u` (about 14 kOhm) and the first-pole capacitors reduced to keep the pole near 100 MHz, which gains about 1 dB.
 Higher loads are not taken, because the load level also sets the drain headroom of the servo injection pair, which is near 0.15 V at tt.
 The coupling divider at MIXIN loses 7.3 dB rather than the planned 9 dB, which recovers part of the shortfall at the chain level.
+The if_block bench then gives 10.7 dB at tt.
 The remaining gap is open and is carried in the block's figures.
+
+## Open at ff_hot
+
+At ff_hot the same bench gives only 6.4 dB.
+The transconductor carries about 62 uA there, because the reference current on VG_MIX rises by about 37 %, and the load drop grows to about 0.5 V.
+The switch common node follows the LO high level at VDD less the switch VGS (about 0.75 V), while the loads sit near 0.80 V, so the on switch is in triode.
+The drop across the loads must stay below the switch VGS less its saturation voltage (about 0.35 V) at every corner.
+A mixer bias that holds the load drop over corners, or a smaller load with the gain found elsewhere, is needed and has not been tried.
