@@ -62,7 +62,13 @@ while mode < 2
   meas ac fu when loopdb = 0 fall = 1
   meas ac phu find loopdeg at = $&fu
   let corner = fc / 1e3
-  let margin = 180 + phu
+  * The continuous phase starts near 0 for negative feedback and near 180 for a loop of the wrong sign,
+  * so it is taken into (-360, 0] before the margin is read.
+  let phase = phu
+  if phu > 0
+    let phase = phu - 360
+  end
+  let margin = 180 + phase
   if mode = 0
     set corner_normal = $&corner
     set margin_normal = $&margin
