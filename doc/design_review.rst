@@ -81,4 +81,4 @@ The plan was read against the specification before any circuit was drawn, and th
      - With channel 1 selected the idle channel's PMOS load still sources 100 uA into the replica, which rises by about 150 mV, and after a change the load gate needs about 1 us to recover through R_B.
      - major
      - A PMOS switch in each load's source, off while the channel is idle, a scaled copy of it in the replica, and the load gate held at the replica voltage.
-     - lna_change at ss_cold, packet_eye
+     - channel_change_settle (own row on lna_change, every corner), packet_eye

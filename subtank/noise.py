@@ -118,12 +118,10 @@ ac lin 1 {signal} {signal}
 let g1 = mag(v(xdut.mixin))
 print g1
 noise v(xdut.mixin) vrf lin 1 {signal} {signal}
-setplot noise1
-let s_sig = onoise_spectrum[0]^2
+let s_sig = onoise_spectrum^2
 print s_sig
 noise v(xdut.mixin) vrf lin 1 {image} {image}
-setplot noise3
-let s_img = onoise_spectrum[0]^2
+let s_img = onoise_spectrum^2
 print s_img
 .endc"""
     body = fixture(FROZEN_LO, enables(channel)) + "vrf rfsrc 0 dc 0 ac 1\n" + control
@@ -135,8 +133,7 @@ def post_mixer_noise(channel, folder):
     control = f"""
 .control
 noise v(xdut.ifop, xdut.ifon) vrf lin 1 {IF_HZ} {IF_HZ}
-setplot noise1
-let s_post = onoise_spectrum[0]^2
+let s_post = onoise_spectrum^2
 print s_post
 .endc"""
     body = fixture(FROZEN_LO, enables(channel, lna_on=False)) + "vrf rfsrc 0 dc 0 ac 1\n" + control
@@ -149,7 +146,7 @@ def conversion_gain(channel, folder):
 .option method=trap
 .control
 save v(xdut.mixin) v(xdut.ifop) v(xdut.ifon)
-tran 2p 1u 0.7u 2p
+tran 2p 1u 0.69u 2p
 let mixin = v(xdut.mixin)
 let ifd = v(xdut.ifop)-v(xdut.ifon)
 set wr_singlescale

@@ -21,9 +21,9 @@ class RecordError(Exception):
     """A run that gave no figure to record."""
 
 
-def simulate(config, benches, corners):
-    """Run signoff sim and return ({(bench, corner): {figure: value}}, command, output)."""
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners)]
+def simulate(config, benches, corners, out):
+    """Run signoff sim into build/records/OUT and return ({(bench, corner): {figure: value}}, command, output)."""
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--out", f"build/records/{out}"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     figures = {}
@@ -39,21 +39,20 @@ def simulate(config, benches, corners):
     return figures, " ".join(command), output
 
 
-def write(name, title, lines):
+def write(name, title, lines, target=None):
     RECORDS.mkdir(parents=True, exist_ok=True)
     path = RECORDS / f"{name}.md"
     stamp = datetime.date.today().isoformat()
-    path.write_text(f"# {title}\n\nWritten by `make record-{name}` on {stamp}. Generated file: rerun the target to renew it.\n\n"
+    path.write_text(f"# {title}\n\nWritten by `make record-{target or name}` on {stamp}. Generated file: rerun the target to renew it.\n\n"
                     + "\n".join(lines) + "\n")
     print(f"wrote {path.relative_to(ROOT)}")
 
 
 # RECORDS
 
-def record_cost():
+def record_cost(figures, command):
     """Cost per time point of the first whole-chain deck, from ngspice's own resource report."""
-    figures, command, _ = simulate("signoff/subtank.toml", ["rf_ch1"], ["tt"])
-    log = ROOT / "build" / "signoff" / "subtank.sim.rf_ch1" / "spec" / "rf_ch1" / "tt" / "run.log"
+    log = ROOT / "build" / "records" / "step" / "spec" / "rf_ch1" / "tt" / "run.log"
     text = log.read_text(errors="replace")
     points = re.search(r"Transient timepoints\s*=\s*(\d+)", text)
     seconds = re.search(r"Transient analysis time\s*=\s*([0-9.]+)", text)
@@ -69,12 +68,13 @@ def record_cost():
         f"| {count} | {int(iterations[1])} | {time:.1f} | {1e3 * time / count:.3f} |",
         "",
         f"Gain in that run: {figures[('rf_ch1', 'tt')].get('gain_db', float('nan')):.2f} dB.",
-    ])
+    ], target="step")
 
 
 def record_step():
-    """rf_ch1 at its 2 ps step against 1 ps."""
-    figures, command, _ = simulate("signoff/subtank.toml", ["rf_ch1", "rf_ch1_fine"], ["tt"])
+    """rf_ch1 at its 2 ps step against 1 ps, and the cost per point of the 2 ps run."""
+    figures, command, _ = simulate("signoff/subtank.toml", ["rf_ch1", "rf_ch1_fine"], ["tt"], "step")
+    record_cost(figures, command)
     coarse, fine = figures[("rf_ch1", "tt")], figures[("rf_ch1_fine", "tt")]
     rows = [f"| {name} | {coarse[name]:.3f} | {fine[name]:.3f} | {coarse[name] - fine[name]:+.3f} |"
             for name in ("gain_db", "gain_other_db", "rejection_db") if name in coarse and name in fine]
@@ -93,7 +93,7 @@ def record_step():
 
 def record_tank():
     """Capacitance that the LNA puts on its tank at the two extreme corners."""
-    figures, command, _ = simulate("signoff/subtank.toml", ["tank_ac"], ["ss_cold", "ff_hot"])
+    figures, command, _ = simulate("signoff/subtank.toml", ["tank_ac"], ["ss_cold", "ff_hot"], "tank")
     slow, fast = figures[("tank_ac", "ss_cold")]["tank_cap_ff"], figures[("tank_ac", "ff_hot")]["tank_cap_ff"]
     write("tank", "Corner-dependent tank capacitance", [
         f"Command: `{command}` (schematic netlists).",
@@ -110,10 +110,10 @@ def record_tank():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["cost", "step", "tank"])
+    parser.add_argument("record", choices=["step", "tank"])
     args = parser.parse_args(argv)
     try:
-        held = {"cost": record_cost, "step": record_step, "tank": record_tank}[args.record]()
+        held = {"step": record_step, "tank": record_tank}[args.record]()
     except (RecordError, OSError, KeyError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
