@@ -4,7 +4,7 @@ CONFIG := signoff/subtank.toml
 # Oversubscribed on purpose: every run starts at once, so the longest benches are not queued behind the short ones
 JOBS ?= 40
 
-.PHONY: all setup rtl test logic packet burst signoff sim records record-step record-tank clean
+.PHONY: all setup rtl test logic packet burst plots signoff sim records record-step record-tank clean
 LONG := bench/long/subtank.toml
 ALL_CORNERS := tt,ss_cold,ff_hot
 
@@ -41,6 +41,15 @@ sim: setup rtl
 
 signoff: setup rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+
+# DATASHEET PLOT
+# Drawn from the last make packet run, or from PACKET_RUN
+PACKET_RUN ?= build/signoff/subtank.sim.packet/spec/packet/tt
+PACKET_BITS := 6.7e-6:1,7.7e-6:0,8.7e-6:1,10.9e-6:1,11.9e-6:0,12.9e-6:1
+plots: setup
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m subtank.plots $(PACKET_RUN) --bits $(PACKET_BITS) --output doc/packet_eye.png \
+	  --title "packet bench, tt, schematic: channel 1 bits 101, channel change at 9.2 us, channel 2 bits 101"
 
 # RECORDS FOR THE DESIGN REVIEW
 # record-step also writes the cost per time point of its 2 ps run

@@ -24,6 +24,8 @@ XRC2 CASC VSS VSS rhigh w=0.5u l=60u b=0 $ 175k, cascode gate at 0.7 VDD
 XCC CASC VSS cap_cmim w=14u l=14u $ 294f, RF ground with a 15 ns ramp
 
 * SELF-BIASED LOAD
+* Diode-connected at DC through R_B and held at RF by C_B, after "Multi-Channel Ultra-Low-Power Receiver
+* Architecture for Body Area Networks", section 4.1.4.
 XMSW SRC ENB VDD VDD sg13_lv_pmos w=32u l=0.13u ng=40 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ about 2 mV drop at 100 uA
 XMP TANK LG SRC VDD sg13_lv_pmos w=22u l=0.5u ng=40 as=7.48p ad=7.48p ps=44.68u pd=44.68u $ VSG near 0.6 V, low gm for the load loop
 XRB TANK LG VSS rhigh w=0.5u l=34u b=0 $ 110k, small loss on the tank

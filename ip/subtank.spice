@@ -4,6 +4,8 @@
 xbias VDD VSS BIAS_EN VBN VG_LNA VG_MIX VREP bias
 
 * LNA CHANNELS
+* Multiplexed LNA: the channel is chosen by which LNA is biased, and both tanks share the mixer input, as in
+* "Multi-Channel Ultra-Low-Power Receiver Architecture for Body Area Networks", sections 2.5 and 4.1.2.
 xlna1 VDD VSS RFIN TANK1 MIXIN LNA_EN1 VG_LNA VREP VBN lna
 xlna2 VDD VSS RFIN TANK2 MIXIN LNA_EN2 VG_LNA VREP VBN lna
 

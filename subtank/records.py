@@ -7,6 +7,7 @@ the figures come from the schematic.
 
 import argparse
 import datetime
+import os
 import re
 import subprocess
 import sys
@@ -68,6 +69,8 @@ def record_cost(figures, command):
         f"| {count} | {int(iterations[1])} | {time:.1f} | {1e3 * time / count:.3f} |",
         "",
         f"Gain in that run: {figures[('rf_ch1', 'tt')].get('gain_db', float('nan')):.2f} dB.",
+        f"Load average of the machine when the record was written: {os.getloadavg()[0]:.1f} on {os.cpu_count()} cores;"
+        " other runs sharing the cores lengthen the time per point.",
     ], target="step")
 
 

@@ -10,4 +10,4 @@ The load gate is held by C_B, so the first response to any step faster than R_B 
 
 ## Fix
 
-The deck now takes the tank DC level at the load gate, which is the tank voltage averaged by R_B C_B, and prints the tank jump beside it (tank_jump_mv). The loop overshoot is 2.5 % at tt and 3.1 % at ss_cold. Whether the row should be read at the gate is a question for the owner of the row, and the jump is recorded with every run.
+The deck now takes the tank DC level at the load gate, which is the tank voltage averaged by R_B C_B, and prints the tank jump beside it (tank_jump_mv). The loop overshoot is 2.5 % at tt and 3.1 % at ss_cold. Reading the row at the gate is an interpretation, so it is listed as an open item, and the jump is printed with every run.
