@@ -66,7 +66,8 @@ Other targets:
 | `make sim BENCH=rf_ch1 CORNER=ss_cold` | one bench at one corner |
 | `make burst` | the burst bench at the three corners (about BURST_HOURS hours each, in parallel) |
 | `make logic` | the RTL benches in Icarus |
-| `make record-cost`, `record-step`, `record-tank` | the design-review records in `doc/records/` |
+| `make record-step`, `make record-tank` | the design-review records in `doc/records/` (the step record also writes the cost per point) |
+| `make plots` | the datasheet plot of the last packet run, `doc/packet_eye.png` |
 
 ## Layout of the project
 
@@ -85,7 +86,7 @@ Other targets:
 
 Every bench is a plain ngspice deck, or a short command where a figure needs several analyses. Signals enter through 50 ohm with real edges, the LO sits at VDD/2 for the operating point and switches from t = 0, and the tank benches use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step.
 
-The per-point cost sets the bench plan. ngspice spends about 10 us on each evaluation of a PSP transistor here, and at the step the tanks need the receiver costs 1.7 ms a time point on an idle core without its logic (rf_ch1 at tt, 527,054 points in 898 s) and 2.6 ms with the machine loaded (`doc/records/cost.md`). With the logic, its d_cosim bridges and five kit buffers it costs about 2.2 ms. The gain and rejection benches (two 1 us transients at 2 ps) therefore take about 30 minutes each, and CI runs all six of them in parallel.
+The per-point cost sets the bench plan. ngspice spends about 10 us on each evaluation of a PSP transistor here, and at the step the tanks need the receiver costs 1.7 ms a time point on an idle core without its logic (an rf_ch1 run at tt, 527,054 points in 898 s) and 2.6 ms with the machine loaded (`doc/records/cost.md`). With the logic, its d_cosim bridges and five kit buffers it costs about 2.2 ms. The gain and rejection benches (two 1 us transients at 2 ps) therefore take about 30 minutes each, and CI runs all six of them in parallel.
 
 The eye benches are far longer. At 3 ps the burst bench (8.8 us) is about 2.9 M points and the packet bench (13 us) about 4.3 M, which is 1.8 and 2.7 hours on one core, past the 120 minutes that CI may take. They run from their own configuration, `bench/long/subtank.toml`, through `make burst` and `make packet`, and their rows stay in `signoff/pending` with the results in `doc/records/eyes.md`. The step is never coarsened to fit.
 
