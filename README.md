@@ -36,8 +36,8 @@ All figures below come from the schematic netlists of the first cut (estimated w
 | bias_start (us) | at most 2 | 0.21 | 0.34 | 0.15 | met |
 | tank_stability | at most 0.01 | 0.0007 | 0.0003 | 0.0020 | met |
 | load_damping (%) | at most 10 | 2.49 | 3.11 | 2.12 | met |
-| burst_eye (mV) | at least 10 | BURST_TT | BURST_SS | BURST_FF | BURST_STATUS |
-| packet_eye (mV) | at least 10, tt | PACKET_TT | | | PACKET_STATUS |
+| burst_eye (mV) | at least 10 | 56.54 | 33.78 | 56.66 | met, outside CI |
+| packet_eye (mV) | at least 10, tt | not finished | | | run outside CI, no figure yet |
 | model_gain, sensitivity | | | | | model not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.094 | | | met |
@@ -55,7 +55,7 @@ make packet   # the whole receiver with its logic, typical corner: channel 1, a 
 make test     # unit tests of the measurement module and the RTL benches
 ```
 
-`make packet` takes about PACKET_HOURS hours on one core, because the FBAR tanks need a 3 ps step over 13 us. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`.
+`make packet` takes a little over 3 hours on one core, because the FBAR tanks need a 3 ps step over 13 us. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`.
 
 `signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. It now ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet.
 
@@ -64,7 +64,7 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make sim BENCH=rf_ch1 CORNER=ss_cold` | one bench at one corner |
-| `make burst` | the burst bench at the three corners (about BURST_HOURS hours each, in parallel) |
+| `make burst` | the burst bench at the three corners (about 2 hours each, in parallel) |
 | `make logic` | the RTL benches in Icarus |
 | `make record-step`, `make record-tank` | the design-review records in `doc/records/` (the step record also writes the cost per point) |
 | `make plots` | the datasheet plot of the last packet run, `doc/packet_eye.png` |
@@ -86,9 +86,9 @@ Other targets:
 
 Every bench is a plain ngspice deck, or a short command where a figure needs several analyses. Signals enter through 50 ohm with real edges, the LO sits at VDD/2 for the operating point and switches from t = 0, and the tank benches use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step.
 
-The per-point cost sets the bench plan. ngspice spends about 10 us on each evaluation of a PSP transistor here, and at the step the tanks need the receiver costs 1.7 ms a time point on an idle core without its logic (an rf_ch1 run at tt, 527,054 points in 898 s) and 2.6 ms with the machine loaded (`doc/records/cost.md`). With the logic, its d_cosim bridges and five kit buffers it costs about 2.2 ms. The gain and rejection benches (two 1 us transients at 2 ps) therefore take about 30 minutes each, and CI runs all six of them in parallel.
+The per-point cost sets the bench plan. ngspice spends about 10 us on each evaluation of a PSP transistor here, and at the step the tanks need the receiver costs 1.7 ms a time point on an idle core without its logic (an rf_ch1 run at tt, 527,054 points in 898 s) and 2.6 ms with the machine loaded (`doc/records/cost.md`). With the logic, its d_cosim bridges and five kit buffers it cost 2.2 to 2.5 ms a point in the burst runs, which shared the machine (`doc/records/eyes.md`). The gain and rejection benches (two 1 us transients at 2 ps) therefore take about 30 minutes each, and CI runs all six of them in parallel.
 
-The eye benches are far longer. At 3 ps the burst bench (8.8 us) is about 2.9 M points and the packet bench (13 us) about 4.3 M, which is 1.8 and 2.7 hours on one core, past the 120 minutes that CI may take. They run from their own configuration, `bench/long/subtank.toml`, through `make burst` and `make packet`, and their rows stay in `signoff/pending` with the results in `doc/records/eyes.md`. The step is never coarsened to fit.
+The eye benches are far longer. At 3 ps the burst bench (8.8 us) is 3.2 M points and the packet bench (13 us) about 4.8 M, which is about 2 and a little over 3 hours on one core, past the 120 minutes that CI may take. They run from their own configuration, `bench/long/subtank.toml`, through `make burst` and `make packet`, and their rows stay in `signoff/pending` with the results in `doc/records/eyes.md`. The step is never coarsened to fit.
 
 `make signoff` starts every run at once (`-j 40`), so that the 30-minute benches are not queued behind the many short ones. One whole `.ci/run` on a clean clone of revision d71adcf took 72 minutes, with the eye benches and the step-halving record running on the same machine at a higher priority. On an idle machine the signoff run is bounded by the gain benches and the noise estimate, about 35 to 40 minutes.
 
