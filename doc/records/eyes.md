@@ -18,4 +18,8 @@ burst_eye (at least 10 mV) is met at every corner on the schematic. The three ru
 
 Command: `signoff sim bench/long/subtank.toml packet --corner tt` (what `make packet` runs): bits 101 on channel 1 from 6.2 us, a channel change at the pins at 9.2 us, bits 101 on channel 2 from 10.4 us, after READY returns.
 
-The packet run at tt had used 2 h 50 min of CPU time and had not finished when this record was written, so packet_eye has no figure yet. At the burst runs' cost it needs about 4.8 M points and a little over 3 hours of CPU.
+| Corner | eye_mv | Lowest one (mV) | Highest zero (mV) | Time points | CPU time |
+|---|---|---|---|---|---|
+| tt | 56.54 | 79.48 | 22.94 | 4,760,682 | about 3 h 15 min |
+
+packet_eye (at least 10 mV at tt) is met on the schematic: the receiver takes bits on channel 1, changes channel under the control block, and takes bits on channel 2. The plot `doc/packet_eye.png` shows DET_OUT minus DET_REF over the run (`make plots PACKET_RUN=build/long_packet/spec/packet/tt`).
