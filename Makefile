@@ -4,7 +4,7 @@ CONFIG := signoff/subtank.toml
 # Oversubscribed on purpose: every run starts at once, so the longest benches are not queued behind the short ones
 JOBS ?= 40
 
-.PHONY: all setup rtl test logic packet burst plots signoff sim records record-step record-tank clean
+.PHONY: all setup rtl test logic packet burst plots signoff sim records record-step record-tank record-crossings record-mixer record-bias clean
 LONG := bench/long/subtank.toml
 ALL_CORNERS := tt,ss_cold,ff_hot
 
@@ -55,7 +55,7 @@ plots: setup
 # record-step also writes the cost per time point of its 2 ps run
 records: record-step record-tank
 
-record-step record-tank: record-%: setup rtl
+record-step record-tank record-crossings record-mixer record-bias: record-%: setup rtl
 	$(PYTHON) -m subtank.records $*
 
 clean:

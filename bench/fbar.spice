@@ -12,7 +12,7 @@ LBOND PAD TERM 1n
 
 * RESONATOR
 RS TERM TOP 0.5
-LM TOP M1 82.8585n
+LM TOP M1 82.7829n
 CM M1 M2 55f
 RM M2 GND 0.8405
 CP TOP P1 1p
@@ -28,7 +28,7 @@ LBOND PAD TERM 1n
 
 * RESONATOR
 RS TERM TOP 0.5
-LM TOP M1 78.8620n
+LM TOP M1 78.8109n
 CM M1 M2 55f
 RM M2 GND 0.8200
 CP TOP P1 1p

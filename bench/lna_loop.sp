@@ -8,18 +8,16 @@ REN enable en 1k
 RBEN enable bias_en 1k
 
 * BLOCKS
-XBIAS vdd 0 bias_en vbn vg_lna vg_mix vrep bias
-XLNA vdd 0 rfin tank out en vg_lna vrep vbn lna
+XBIAS vdd 0 bias_en vbn vg_lna vcasc vrep pre bias
+XLNA vdd 0 rfin tank out en pre vg_lna vcasc vrep lna
 XFBAR tank 0 fbar1
 
 * RF SOURCE AT REST
 RSRC rfin 0 50
 
-* MIXER INPUT ESTIMATE
-* Gate of the mixer transconductor, its bias resistor, and the idle channel's coupling
-* capacitor into a tank held at VREP.
-CMIX out 0 20f
-RMIX out vg_mix 100k
+* MIXER AS THE NEXT STAGE
+* LO at the on state of LOP, and the idle channel's coupling capacitor into a tank held at VREP
+XMIX vdd 0 out vdd 0 bias_en ldp ldn ifp ifn mixer
 CIDLE out 0 50f
 
 * KICK AND STEP

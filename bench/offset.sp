@@ -5,7 +5,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vrx RX_EN 0 {vdd}
 vfast SERVO_FAST 0 0
-xbias VDD VSS VDD VBN VG_LNA VG_MIX VREP bias
+xbias VDD VSS VDD VBN VG_LNA VCASC VREP PRE bias
 
 * LO STATIC AT COMMON MODE
 vlop LOP 0 {vdd/2}
@@ -13,7 +13,7 @@ vlon LON 0 {vdd/2}
 
 * CHAIN WITH THE MIXER AS SOURCE AND LOAD
 * vtp carries the AC test signal and the DC nulling sweep in series with the chain input.
-xmix VDD VSS MIXIN LOP LON VG_MIX LDP LDN IFP IFN mixer
+xmix VDD VSS MIXIN LOP LON VDD LDP LDN IFP IFN mixer
 ccpl_sel MIXIN 0 50f
 ccpl_idle MIXIN 0 50f
 vtp IFP INP dc 0 ac 1

@@ -5,7 +5,7 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 vrx RX_EN 0 {vdd}
 vfast SERVO_FAST 0 0
-xbias VDD VSS VDD VBN VG_LNA VG_MIX VREP bias
+xbias VDD VSS VDD VBN VG_LNA VCASC VREP PRE bias
 
 * LO STATIC AT COMMON MODE
 vlop LOP 0 {vdd/2}
@@ -13,7 +13,7 @@ vlon LON 0 {vdd/2}
 
 * CLOSED LOOP
 * A differential test voltage sits in series between the mixer poles and the chain input.
-xmixc VDD VSS mixinc LOP LON VG_MIX ldpc ldnc ifpc ifnc mixer
+xmixc VDD VSS mixinc LOP LON VDD ldpc ldnc ifpc ifnc mixer
 ccpl1 mixinc 0 50f
 ccpl2 mixinc 0 50f
 vtp ifpc inpc dc 0 ac 0.5
@@ -26,7 +26,7 @@ cdrc detrc 0 1p
 * BROKEN LOOP
 * The injection currents are opened at AC by the inductors and run into large capacitors, while a
 * differential test current drives the mixer loads. The operating point stays that of the closed loop.
-xmixb VDD VSS mixinb LOP LON VG_MIX ldpb ldnb ifpb ifnb mixer
+xmixb VDD VSS mixinb LOP LON VDD ldpb ldnb ifpb ifnb mixer
 ccpl3 mixinb 0 50f
 ccpl4 mixinb 0 50f
 xifb VDD VSS ifpb ifnb outpb outnb injpb injnb VBN RX_EN SERVO_FAST ifchain

@@ -7,15 +7,15 @@ REN1 enable1 en1 1k
 REN2 enable2 en2 1k
 RBEN enable1 bias_en 1k
 
-XBIAS vdd 0 bias_en vbn vg_lna vg_mix vrep bias
-XLNA1 vdd 0 rfin tank1 out en1 vg_lna vrep vbn lna
-XLNA2 vdd 0 rfin tank2 out en2 vg_lna vrep vbn lna
+XBIAS vdd 0 bias_en vbn vg_lna vcasc vrep pre bias
+XLNA1 vdd 0 rfin tank1 mixin en1 pre vg_lna vcasc vrep lna
+XLNA2 vdd 0 rfin tank2 mixin en2 pre vg_lna vcasc vrep lna
 XFBAR2 tank2 0 fbar2
 RSRC rfin 0 50
 
-* MIXER INPUT ESTIMATE
-CMIX out 0 20f
-RMIX out vg_mix 100k
+* MIXER AS THE NEXT STAGE
+* LO at the on state of LOP
+XMIX vdd 0 mixin vdd 0 bias_en ldp ldn ifp ifn mixer
 
 ITEST 0 tank1 DC 0 AC 1
 

@@ -3,21 +3,21 @@
 * STAGE 1
 xm1p o1n INP t1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u ; weak inversion at 7.5 uA, gm/Id about 24
 xm1n o1p INN t1 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
-xr1p VDD o1p VSS rppd w=1u l=96u b=0 ; about 25 kOhm, 10.4 dB a stage
-xr1n VDD o1n VSS rppd w=1u l=96u b=0
+xr1p VDD o1p VSS rppd w=1u l=127u b=0 ; about 33 kOhm, 12.8 dB a stage
+xr1n VDD o1n VSS rppd w=1u l=127u b=0
 xt1 t1 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15 uA
 
 * STAGE 2
 xm2p o2n o1p t2 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 xm2n o2p o1n t2 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
-xr2p VDD o2p VSS rppd w=1u l=96u b=0
-xr2n VDD o2n VSS rppd w=1u l=96u b=0
+xr2p VDD o2p VSS rppd w=1u l=127u b=0
+xr2n VDD o2n VSS rppd w=1u l=127u b=0
 xt2 t2 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u
 
 * STAGE 3
 xm3p OUTN o2p t3 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
 xm3n OUTP o2n t3 VSS sg13_lv_nmos w=10u l=0.3u ng=2 as=1.7p ad=1.7p ps=11.4u pd=11.4u
-xr3p VDD OUTP VSS rppd w=1u l=96u b=0
+xr3p VDD OUTP VSS rppd w=1u l=96u b=0 ; about 25 kOhm, keeps the detector input level
 xr3n VDD OUTN VSS rppd w=1u l=96u b=0
 xt3 t3 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u
 
@@ -42,9 +42,17 @@ xfsn OUTN fastb xn VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
 xhold SP RX_EN SN VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; minimum size
 
 * INJECTION PAIR
-xinjp INJP SP ts VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8.7u ; VGS about 0.33 V keeps the drain above the tail
-xinjn INJN SN ts VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.7u pd=8.7u
-xts ts VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15 uA, about 200 mV of range at the mixer loads
+xinjp INJP SP ts VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u ; moderate inversion, so the larger loads leave the servo corner in place
+xinjn INJN SN ts VSS sg13_lv_nmos w=2u l=1u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xts ts VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u ; two unit sinks, 10 uA, about 200 mV of range at the mixer loads
+
+* COMMON-MODE RETURN
+* A third unit sink sets a PMOS mirror that returns half the tail into each injection node, so only the
+* correction current flows in the mixer loads and their drop leaves the switches saturated.
+xtr pr VBN VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit sink, 5 uA
+xprd pr pr VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u ; low saturation voltage below the loads
+xprp INJP pr VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
+xprn INJN pr VDD VDD sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.68u
 
 * WIRE ESTIMATES
 cwo1p o1p VSS 5f
@@ -55,4 +63,5 @@ cwoutp OUTP VSS 15f
 cwoutn OUTN VSS 15f
 cwinjp INJP VSS 20f
 cwinjn INJN VSS 20f
+cwpr pr VSS 5f
 .ends ifchain

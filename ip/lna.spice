@@ -1,39 +1,51 @@
-.subckt lna VDD VSS RFIN TANK OUT EN VG_LNA VREP VBN
-* VBN is not used by this channel.
+.subckt lna VDD VSS RFIN TANK OUT EN PRE VG_LNA VCASC VREP
 
-* ENABLE INVERTER
-XMIN ENI EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, drives only RC loads
-XMIP ENI EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ balanced rise and fall
-XREN ENI ENB VSS rhigh w=0.5u l=34u b=0 $ 110k, with XCEN matches the cascode gate ramp
-XCEN ENB VSS cap_cmim w=10u l=10u $ 150f, holds switch gates quiet at RF
+* ENABLE
+* The channel is active while EN or the precharge pulse is high. ENI drives the load switch and the
+* cascode gate directly, so both currents stop within a nanosecond of each other, and the idle switch
+* follows through XREN XCEN once the tank no longer moves.
+XNN1 ENI EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR of EN and PRE
+XNN2 ENI PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNP1 NP EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the width
+XNP2 ENI PRE NP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XREN ENI ENB VSS rhigh w=0.5u l=34u b=0 $ 110k
+XCEN ENB VSS cap_cmim w=10u l=10u $ 150f, 16 ns, and holds the idle switch gate quiet at RF
 
 * INPUT DEVICE
-* The gate stays at VG_LNA while idle, because the cascode and the load switch already cut the path.
 XCIN RFIN GATE cap_cmim w=25u l=25u $ 940f, ten times the gate
-XRG VG_LNA GATE VSS rhigh w=0.5u l=34u b=0 $ 110k, far above the gate reactance
-XM1 X GATE VSS VSS sg13_lv_nmos w=34.8u l=0.2u ng=29 as=11.83p ad=11.83p ps=70.28u pd=70.28u $ 29 fingers of the bias diode, 100 uA at gm/Id near 17
+XRG VG_LNA GATE VSS rhigh w=0.5u l=7.4u b=0 $ 20k, gate settles in 25 ns at start-up and adds under 1 % of the source noise
+XM1 X GATE VSS VSS sg13_lv_nmos w=34.8u l=0.2u ng=29 as=6.12p ad=5.71p ps=37.5u pd=35.1u $ 29 fingers of the bias loop's XLB, 110 uA at tt
 
 * CASCODE AND Q CELL
 * CQ feeds the tank into the cascode source, so the cascode adds a negative conductance while it conducts.
-* Idle, the cascode is off and so is the cell.
-XM2 TANK CASC X VSS sg13_lv_nmos w=10u l=0.13u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.68u $ small source capacitance for the Q cell tap
-XCQ TANK X cap_cmim w=12u l=12u $ 216f, tap about 4:1 with CX
+* The MIM ratio CQ:CX sets the cell, and it is off whenever the cascode is off.
+XM2 TANK CASC X VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=1.7p ps=15.4u pd=10.7u $ two fingers share the drain on TANK
+XCQ TANK X cap_cmim w=12u l=12u $ 216f
 XCX X VSS cap_cmim w=6u l=6u $ 54f, keeps the cell negative against the drain conductance of XM1
-XRC1 EN CASC VSS rhigh w=0.5u l=25u b=0 $ 75k
-XRC2 CASC VSS VSS rhigh w=0.5u l=60u b=0 $ 175k, cascode gate at 0.7 VDD
-XCC CASC VSS cap_cmim w=14u l=14u $ 294f, RF ground with a 15 ns ramp
+XSC CASC ENI VCASC VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ passes VCASC while active
+XPD CASC ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode off while idle
+XCC CASC VSS cap_cmim w=14u l=14u $ 294f, RF ground for the cascode gate
 
 * SELF-BIASED LOAD
 * Diode-connected at DC through R_B and held at RF by C_B, after "Multi-Channel Ultra-Low-Power Receiver
-* Architecture for Body Area Networks", section 4.1.4.
-XMSW SRC ENB VDD VDD sg13_lv_pmos w=32u l=0.13u ng=40 as=10.88p ad=10.88p ps=64.68u pd=64.68u $ about 2 mV drop at 100 uA
-XMP TANK LG SRC VDD sg13_lv_pmos w=22u l=0.5u ng=40 as=7.48p ad=7.48p ps=44.68u pd=44.68u $ VSG near 0.6 V, low gm for the load loop
+* Architecture for Body Area Networks", section 4.1.4. XBY shorts R_B while PRE is high, so the load is a
+* plain diode and C_B reaches its level in about 0.2 us instead of R_B C_B = 3.2 us.
+XMSW SRC ENI VDD VDD sg13_lv_pmos w=23.2u l=0.13u ng=29 as=4.19p ad=3.94p ps=26.2u pd=24.4u $ 29 fingers of the replica's XMSR, about 3 mV drop
+XMP TANK LG SRC VDD sg13_lv_pmos w=22.04u l=0.5u ng=29 as=3.99p ad=3.75p ps=25.3u pd=23.7u $ 29 fingers of the replica's XMPR, VSG near 0.6 V
 XRB TANK LG VSS rhigh w=0.5u l=34u b=0 $ 110k, small loss on the tank
 XCB LG VDD cap_cmim w=140u l=140u $ 29p, R_B C_B = 3.2 us dominant pole
+XBY TANK PRE LG VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ about 2k at 0.6 V of gate drive
+
+* TANK CAPACITANCE TRIM
+* The MIM capacitors seen from TANK move by 10 % with the kit's passive corners. This gate capacitance is
+* near its threshold at the tank's DC level, so it loses capacitance where the MIM gains it (slow, cold,
+* low supply) and gains it at fast, hot, high supply. It cuts the spread from 18 fF to about 7 fF.
+XVC VSS TANK VSS VSS sg13_lv_nmos w=16u l=0.2u ng=8 as=2.72p ad=1.36p ps=19.4u pd=10.7u $ 2 um fingers, low channel resistance
 
 * IDLE SWITCH
-* In parallel with the FBAR. It also holds C_B at VREP through R_B while idle.
-XMID TANK ENB VREP VSS sg13_lv_nmos w=30u l=0.13u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ about 100 ohm at 0.6 V of gate drive
+* In parallel with the FBAR. It shorts the idle tank to VREP, which also holds C_B there through R_B.
+* A weaker switch lets the idle FBAR ring at its own parallel resonance and costs channel 1 its rejection.
+XMID TANK ENB VREP VSS sg13_lv_nmos w=30u l=0.13u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ about 100 ohm
 
 * OUTPUT COUPLING
 XCO TANK OUT cap_cmim w=5.8u l=5.8u $ 50f

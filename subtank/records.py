@@ -7,10 +7,12 @@ the figures come from the schematic.
 
 import argparse
 import datetime
+import math
 import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,18 +24,26 @@ class RecordError(Exception):
     """A run that gave no figure to record."""
 
 
-def simulate(config, benches, corners, out):
-    """Run signoff sim into build/records/OUT and return ({(bench, corner): {figure: value}}, command, output)."""
-    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--out", f"build/records/{out}"]
+def number(text):
+    """A printed figure: a float, or (lowest, highest) where a run printed it more than once."""
+    if ".." in text:
+        low, high = text.split("..")
+        return float(low), float(high)
+    return float(text)
+
+
+def simulate(config, benches, corners, out, folder="build/records", options=()):
+    """Run signoff sim into FOLDER/OUT and return ({(bench, corner): {figure: value}}, command, output)."""
+    command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--out", f"{folder}/{out}", *options]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
     figures = {}
     for line in output.splitlines():
         match = SUMMARY.match(line.strip())
         if match and match[1] in benches and match[2] in corners:
-            pairs = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?=,|$)", match[3]))
+            pairs = dict(re.findall(r"(\w+)=([-+0-9.eE]+)(?:\(sigma [^)]*\))?(?=,|$)", match[3]))
             if pairs:
-                figures[(match[1], match[2])] = {name: float(value) for name, value in pairs.items()}
+                figures[(match[1], match[2])] = {name: number(value) for name, value in pairs.items()}
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
     if missing:
         raise RecordError(f"no figures for {missing} from '{' '.join(command)}':\n{output[-2000:]}")
@@ -111,12 +121,208 @@ def record_tank():
     return abs(slow - fast) <= 10
 
 
+# CORNER CROSSINGS
+
+class Limit:
+    """A bound on one figure, from a row of the specification or from a design aim."""
+
+    def __init__(self, source, low=None, high=None, strict=False):
+        self.source, self.low, self.high, self.strict = source, low, high, strict
+
+    def text(self):
+        if self.low is not None and self.high is not None:
+            bound = f"{self.low:g} to {self.high:g}"
+        elif self.low is not None:
+            bound = f"{'above' if self.strict else 'at least'} {self.low:g}"
+        else:
+            bound = f"{'below' if self.strict else 'at most'} {self.high:g}"
+        return f"{bound} ({self.source})"
+
+    def judge(self, value):
+        """Return (held, worst value). A figure printed more than once is judged on its worst end."""
+        if value is None:
+            return False, None
+        values = list(value) if isinstance(value, tuple) else [value]
+        if any(math.isnan(each) for each in values):
+            return False, math.nan
+        low, high = min(values), max(values)
+        above = self.low is None or (low > self.low if self.strict else low >= self.low)
+        below = self.high is None or (high < self.high if self.strict else high <= self.high)
+        if not above:
+            return False, low
+        if not below:
+            return False, high
+        if self.low is None:
+            return True, high
+        if self.high is None:
+            return True, low
+        return True, low if low - self.low < self.high - high else high
+
+
+def show(value):
+    if value is None:
+        return "not printed"
+    if isinstance(value, float) and math.isnan(value):
+        return "unreadable"
+    if isinstance(value, tuple):
+        return f"{min(value):.4g}..{max(value):.4g}"
+    return f"{value:.4g}"
+
+
+def crossing_table(bench, figures, crossings, limits):
+    """Markdown table of one bench at every crossing, and a line for each figure that missed or is absent."""
+    names = []
+    for crossing in crossings:
+        names += [name for name in figures.get((bench, crossing), {}) if name not in names]
+    names += [key.split(".", 1)[1] for key in limits if key.startswith(f"{bench}.") and key.split(".", 1)[1] not in names]
+
+    lines = ["| Figure | Limit | " + " | ".join(crossings) + " |", "|---" * (len(crossings) + 2) + "|"]
+    misses = []
+    for name in names:
+        limit = limits.get(f"{bench}.{name}")
+        cells = []
+        for crossing in crossings:
+            value = figures.get((bench, crossing), {}).get(name)
+            if limit is None:
+                cells.append(show(value))
+                if value is None or show(value) == "unreadable":
+                    misses.append(f"{bench}.{name} at {crossing}: {show(value)}")
+                continue
+            held, worst = limit.judge(value)
+            cells.append(f"{show(value)} ({'held' if held else 'missed'})")
+            if not held:
+                found = show(value) if worst is None or math.isnan(worst) else f"{worst:.4g}"
+                misses.append(f"{bench}.{name} at {crossing}: {found}, limit {limit.text()}")
+        lines.append(f"| {name} | {limit.text() if limit else ''} | " + " | ".join(cells) + " |")
+    return lines, misses
+
+
+def record_crossings():
+    """Shortest bench of each block at the corner crossings that the three locked corners leave out."""
+    benches = {
+        "bias": ["bias_start"],
+        "lna": ["lna_ac"],
+        "mixer and detector": ["if_block"],
+        "ifchain": ["servo", "offset"],
+    }
+    limits = {
+        "bias_start.start_us": Limit("row bias_start", high=2),
+        "lna_ac.rej1_db": Limit("row rejection_ch1", low=30),
+        "lna_ac.rej2_db": Limit("row rejection_ch2", low=30),
+        "if_block.lo_residue_diff_mv": Limit("aim", high=5, strict=True),
+        "if_block.headroom_mv": Limit("aim", low=0, strict=True),
+        "servo.hp_corner_khz": Limit("row servo_corner", low=200, high=1000),
+        "servo.phase_margin_deg": Limit("row servo_stability", low=60),
+        "offset.offset_mv": Limit("row if_offset", high=2),
+    }
+
+    config = "bench/crossings/subtank.toml"
+    corners = tomllib.loads((ROOT / config).read_text())["corner"]
+    crossings = [corner["name"] for corner in corners]
+    names = [bench for group in benches.values() for bench in group]
+    figures, command, output = simulate(config, names, crossings, "record", folder="build/crossings",
+                                        options=["-j", "2", "--schematic"])
+
+    # FIGURES THAT WERE PRINTED BUT NOT READ
+    for line in output.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and (match[1], match[2]) in figures:
+            for name in re.findall(r"(\w+)=", match[3]):
+                figures[(match[1], match[2])].setdefault(name, math.nan)
+
+    lines = [
+        "We ran the shortest testbench of each block once at the crossings of the corner ranges that the "
+        "three locked corners leave out. The figures come from the schematic netlists. They are not a "
+        "sign-off and were run outside CI.",
+        "",
+        f"Command: `{command}`.",
+        "",
+        "| Crossing | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | HBT |",
+        "|---|---|---|---|---|---|---|",
+        *(f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | "
+          f"{corner.get('res', '')} | {corner.get('cap', '')} | {corner.get('hbt', '')} |" for corner in corners),
+        "",
+        "A range (low..high) is a figure that a run printed more than once, such as the 30 mismatch "
+        "samples of offset or the normal and fast modes of servo. Its worse end is judged against the limit.",
+    ]
+    misses = []
+    for block, group in benches.items():
+        for bench in group:
+            table, missed = crossing_table(bench, figures, crossings, limits)
+            lines += ["", f"## {block}: {bench}", "", *table]
+            misses += missed
+
+    lines += ["", "## Misses", ""]
+    lines += [f"- {miss}" for miss in misses] if misses else ["No figure missed its limit at any crossing."]
+    write("crossings", "Corner crossings", lines)
+    return not misses
+
+
+def record_bias():
+    """gm and current of each transconductor that a constant-gm loop biases, at the three corners."""
+    corners = ["tt", "ss_cold", "ff_hot"]
+    figures, command, _ = simulate("signoff/subtank.toml", ["lna_ac"], corners, "bias")
+    devices = [("LNA input device (XM1)", "gm_lna_ms", "id_lna_ua"), ("LNA cascode (XM2)", "gm_casc_ms", "id_lna_ua"),
+               ("mixer transconductor (xgm)", "gm_mix_ms", "id_mix_ua")]
+    typical = figures[("lna_ac", "tt")]
+    rows, spreads = [], []
+    for label, gm, current in devices:
+        cells = []
+        for corner in corners:
+            row = figures[("lna_ac", corner)]
+            spread = 100 * (row[gm] / typical[gm] - 1)
+            spreads.append(abs(spread))
+            cells.append(f"{row[gm]:.3f} ({spread:+.1f} %), {row[current]:.1f} uA")
+        rows.append(f"| {label} | " + " | ".join(cells) + " |")
+    held = max(spreads) <= 10
+    write("bias", "Transconductance of the RF devices over corners", [
+        f"Command: `{command}`. The figures come from the schematic netlists, at the operating point of lna_ac"
+        " (channel 1 selected, the mixer at the on state of LOP).",
+        "",
+        "| Device | tt: gm (mS), current | ss_cold | ff_hot |",
+        "|---|---|---|---|",
+        *rows,
+        "",
+        f"The largest gm spread from tt is {max(spreads):.1f} %, against the aim of 10 %: {'within' if held else 'over'}.",
+    ])
+    return held
+
+
+def record_mixer():
+    """Mixer and IF chain with the LO running: conversion gain, LO residue, switch headroom and transconductor bias."""
+    corners = ["tt", "ss_cold", "ff_hot"]
+    figures, command, _ = simulate("signoff/subtank.toml", ["if_block"], corners, "record", folder="build/mixer")
+    typical = figures[("if_block", "tt")]
+    rows = []
+    for corner in corners:
+        row = figures[("if_block", corner)]
+        spread = 100 * (row["gm_mix_ms"] / typical["gm_mix_ms"] - 1)
+        rows.append(f"| {corner} | {row['conv_gain_db']:.2f} | {row['lo_residue_diff_mv']:.2f} | {row['headroom_mv']:.0f}"
+                    f" | {row['gm_mix_ms']:.3f} ({spread:+.1f} %) | {row['id_mix_ua']:.1f} |")
+    held = all(figures[("if_block", corner)]["headroom_mv"] > 0 and figures[("if_block", corner)]["lo_residue_diff_mv"] < 5
+               for corner in corners)
+    write("mixer", "Mixer conversion gain, LO residue and headroom", [
+        f"Command: `{command}`. The figures come from the schematic netlists, with estimated wire loads.",
+        "",
+        "| Corner | Conversion gain, MIXIN to detector input (dB) | LO residue across the first IF pair (mV) | Headroom (mV) | gm of xgm (mS) | Current of xgm (uA) |",
+        "|---|---|---|---|---|---|",
+        *rows,
+        "",
+        "Headroom is VGS less the saturation voltage of the bias loop's replica switch, which sits at an on switch's"
+        " current density, less the larger average load drop over the last 300 ns. gm and current of xgm are read at"
+        " an operating point with both LO pins high.",
+        f"Every corner has positive headroom and an LO residue under 5 mV: {'yes' if held else 'no'}.",
+    ])
+    return held
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["step", "tank"])
+    parser.add_argument("record", choices=["step", "tank", "crossings", "mixer", "bias"])
     args = parser.parse_args(argv)
     try:
-        held = {"step": record_step, "tank": record_tank}[args.record]()
+        held = {"step": record_step, "tank": record_tank, "crossings": record_crossings, "mixer": record_mixer,
+                "bias": record_bias}[args.record]()
     except (RecordError, OSError, KeyError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
