@@ -1,10 +1,11 @@
 * Modified Butterworth-Van Dyke resonator with its package, after the reference thesis
 * "Multi-Channel Ultra-Low-Power Receiver Architecture for Body Area Networks", section 3.2.
 * Cp = 1 pF, Cm/Cp = 0.055 and Qp = 2 pi fp Lm/(Rm + Rp) = 1000, with Rm:Rp = 2:1.
-* The same values hold at every corner and temperature.
+* The same values hold at every corner and temperature. Lm puts the loaded peak at the channel centre at tt
+* with the LNA and mixer of this revision (lna_ac: 2410.0 and 2470.0 MHz).
 
 .subckt fbar1 PAD GND
-* series resonance 2.3576 GHz, unloaded parallel resonance 2.4216 GHz
+* series resonance 2.3587 GHz, unloaded parallel resonance 2.4227 GHz
 
 * PACKAGE
 CPAD PAD GND 60f
@@ -20,7 +21,7 @@ RP P1 GND 0.4202
 .ends fbar1
 
 .subckt fbar2 PAD GND
-* series resonance 2.4166 GHz, unloaded parallel resonance 2.4822 GHz
+* series resonance 2.4174 GHz, unloaded parallel resonance 2.4830 GHz
 
 * PACKAGE
 CPAD PAD GND 60f

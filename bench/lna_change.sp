@@ -22,19 +22,23 @@ RSRC rfin 0 50
 * LO at the on state of LOP
 XMIX vdd 0 out vdd 0 bias_en ldp ldn ifp ifn mixer
 
-* DC OF TANK 2
-* A 10 ns low-pass removes the FBAR ring-down so the DC level can be read.
+* DC OF TANK 2 AND OF THE LOAD CURRENT
+* A 10 ns low-pass removes the FBAR ring-down so the DC levels can be read. The ring reaches the supply
+* current through the load's gate-drain capacitance and C_B, and its samples alone would read as unsettled.
 RLP tank2 tank2_dc 1k
 CLP tank2_dc 0 10p
+BLOAD isense 0 V = -1k*i(VDD2)
+RLI isense iload_dc 1k
+CLI iload_dc 0 10p
 
 .include fbar.spice
 
 .control
 set num_threads=1
 option method=trap
-save v(tank2_dc) i(vdd2)
+save v(tank2_dc) v(iload_dc)
 tran 10p 7u 0 20p
-let iload = -i(vdd2)
+let iload = 1m*v(iload_dc)
 meas tran level_final avg v(tank2_dc) from=6.5u to=7u
 meas tran level_max max v(tank2_dc) from=2.05u to=7u
 meas tran level_min min v(tank2_dc) from=2.05u to=7u

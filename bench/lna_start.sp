@@ -31,15 +31,19 @@ xbias vdd 0 bias_en vbn vg_lna vcasc vrep pre bias
 xlna1 vdd1 0 rfin tank1 mixin lna_en1 pre vg_lna vcasc vrep lna
 xlna2 vdd2 0 rfin tank2 mixin lna_en2 pre vg_lna vcasc vrep lna
 xmix vdd 0 mixin lop lon bias_en ldp ldn ifp ifn mixer
-rldp ldp vdd 1g
-rldn ldn vdd 1g
+
+* SUPPLY CURRENT OF CHANNEL 1
+* A 10 ns low-pass keeps the resonators' ring-down out of the current that is judged.
+bload isense 0 v = -1k*i(vvdd1)
+rli isense current_dc 1k
+cli current_dc 0 10p
 
 .option method=trap
 .control
 set num_threads=1
-save i(vvdd1) v(xlna1.lg) v(xlna2.lg) v(vrep)
+save v(current_dc) v(xlna1.lg) v(xlna2.lg) v(vrep)
 tran 1n 6u 0 20p
-let current = -i(vvdd1)
+let current = 1m*v(current_dc)
 let gate1 = v(xlna1.lg)
 let gate2 = v(xlna2.lg)
 meas tran current_final avg current from=5.5u to=6u

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults below were worked by hand from its numbers. Each row gives the failing case, how much it matters, what the design does about it, and the check that covers it. A second reading of the plan added the cases numbered R2.
+The plan was read against the specification before any circuit was drawn, and the faults below were worked by hand from its numbers. Each row gives the failing case, how much it matters, what the design does about it, and the check that covers it. A second reading of the plan added the cases numbered R2, and a reading of the landed first cut, with its netlists, records and waveforms, added the cases numbered R3.
 
 .. list-table::
    :header-rows: 1
@@ -46,12 +46,12 @@ The plan was read against the specification before any circuit was drawn, and th
      - Eye benches that send bits before READY see the receiver still starting.
      - major
      - Benches start at the enable pin and send data after READY, with a 1 us guard after a channel change.
-     - burst_eye, packet_eye
+     - burst_eye and wakeup_eye, pending until their benches exist
    * - 8
      - An idle tank pulled to VDD steps the mixer gate by several hundred millivolts at a channel change.
      - major
      - The idle tank is switched to a decoupled replica of its operating level, the load gate is held at the replica gate voltage, and READY stays low for 20 cycles after a change.
-     - packet_eye, lna_change
+     - lna_change (channel_change_settle)
    * - 9
      - The self-biased PMOS load is an active inductor that rings with the tank capacitance at about 17 MHz for 0.3 to 0.5 us at every enable.
      - moderate
@@ -81,4 +81,54 @@ The plan was read against the specification before any circuit was drawn, and th
      - With channel 1 selected the idle channel's PMOS load still sources 100 uA into the replica, which rises by about 150 mV, and after a change the load gate needs about 1 us to recover through R_B.
      - major
      - A PMOS switch in each load's source, off while the channel is idle, a scaled copy of it in the replica, and the load gate held at the replica voltage.
-     - channel_change_settle (own row on lna_change, every corner), packet_eye
+     - channel_change_settle (own row on lna_change, every corner)
+   * - R3.1
+     - The RF blocks were biased by currents mirrored from the reference, so the LNA drew 64 uA at ss_cold and 161 uA at ff_hot, the Q cell's enhancement moved from 1.84 to 2.67 and the mixer reference from 3.0 to 5.5 uA. Gain fell to 43.6 and 44.1 dB and channel 1 rejection to 28.4 dB.
+     - blocking
+     - The LNA input device and its cascode are biased by a constant-gm loop of input-device fingers under cascode fingers, with rppd, and the mixer transconductor by a loop of its own fingers under a replica switch finger. A trim gate capacitor on each tank cancels most of the MIM corner shift, and the resonators were retuned once at tt.
+     - ``make record-bias`` (gm at three corners; the LNA misses the 10 % aim, listed as gm-spread), gain and rejection rows at every corner
+   * - R3.2
+     - At ff_hot the mixer load drop reached about 0.5 V with the servo injection's common mode, the switches left saturation and the conversion gain fell from 10.7 to 6.4 dB.
+     - blocking
+     - A PMOS mirror returns the injection tail's common-mode current into the injection nodes, so only the correction current flows in the mixer loads. Gain was moved into larger mixer and first IF loads.
+     - ``make record-mixer`` (headroom and conversion gain at three corners), gain rows
+   * - R3.3
+     - With BIAS_EN low, VREP, both tanks and both load gates float near 1.0 V. After enable the selected tank took about 2.6 us to reach its level and the idle gate was still 100 mV high at 7.9 us, while no row looked at the LNAs without RF.
+     - blocking
+     - A precharge pulse from the bias block enables both channels and shorts R_B for about 0.5 us after the reference starts, so each load is a diode at its own current. VREP is sunk by an input-device finger, so the idle gate keeps its level. VG_LNA is emptied while disabled, and the start-up and channel-change benches start from BIAS_EN low.
+     - own row lna_ready (lna_start, every corner, at most 1.5 us), channel_change_settle
+   * - R3.4
+     - READY came at 6 us and SERVO_FAST at 2.0 to 3.6 us, while the chain had settled at 1.2 to 2.3 us.
+     - major
+     - Open. The control sequence is unchanged in this revision; the LNA row above is the first of the start-up rows that the earlier READY will rest on.
+     - startup and startup_mismatch rows (still against 6 us)
+   * - R3.5
+     - The from-enable eye benches took 2 to 3 hours a corner at their 3 ps step, past CI's limit.
+     - blocking
+     - Open. burst_eye and wakeup_eye are listed in signoff/pending until their shorter benches exist.
+     - signoff/pending
+   * - R3.6
+     - The revised bench set needs about 490 minutes of CPU, about 95 minutes on 8 loaded cores.
+     - major
+     - Open with R3.5. The new benches of this revision without a tank in the signal path use the step their own signals need (lna_start and lna_change at 20 ps without RF).
+     - CI wall time in the README
+   * - R3.7
+     - The new self-biased loops have zero-current states of their own, and bias_start read only the reference.
+     - major
+     - bias_start reads the reference, the LNA loop (a finger on VG_LNA) and the mixer loop (its supply current) after the supply ramp and after enable, and each must also pass a floor well below its operating value. The planted fault lna_loop_startup removes the LNA loop's start-up device.
+     - bias_start at every corner, fault lna_loop_startup
+   * - R3.8
+     - The LNA put 160 fF on its tank at ss_cold and 137 fF at ff_hot, 23 fF of spread against 10 fF.
+     - major
+     - Shared drains on TANK and a trim gate capacitor whose inversion follows the tank level and the threshold. The narrower idle switch that the review proposed cost channel 1 about 2.5 dB of rejection and was not taken. The trim relies on the MOS and MIM corners moving together, so at ss with best-case passives channel 1 rejection falls to 27.1 dB (listed).
+     - ``make record-tank``, ``make record-crossings``
+   * - R3.9
+     - The LO residue across the first IF pair was 5.7 mV at tt and 7.7 mV at ff_hot against 5 mV.
+     - moderate
+     - The second pole before the IF chain moved to about 105 MHz.
+     - ``make record-mixer``
+   * - R3.10
+     - The load damping was read at the load gate, while the tank node first jumps by the step over its RF conductance.
+     - accepted
+     - The reading at the load gate stands, because the gate is the tank's DC level averaged by R_B C_B. The tank jump is printed beside it.
+     - load_damping (tank_jump_mv printed)

@@ -26,6 +26,14 @@ XSC CASC ENI VCASC VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u
 XPD CASC ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ cascode off while idle
 XCC CASC VSS cap_cmim w=14u l=14u $ 294f, RF ground for the cascode gate
 
+* CASCODE GATE CHARGE
+* At an enable XSC alone would take the charge of XCC from the 294 fF on VCASC, which halves VCASC for
+* about 0.1 us and throws the new tank to 0.9 V. XCK brings nearly that charge from the enable edge
+* instead (ACT swings VDD, CASC rises to 0.6 to 0.7 VDD), and removes it again at a disable.
+XAN ACT ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
+XAP ACT ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCK ACT CASC cap_cmim w=12u l=12u $ 216f, XCC times VCASC over VDD at ss_cold; more charge only lifts X for a moment
+
 * SELF-BIASED LOAD
 * Diode-connected at DC through R_B and held at RF by C_B, after "Multi-Channel Ultra-Low-Power Receiver
 * Architecture for Body Area Networks", section 4.1.4. XBY shorts R_B while PRE is high, so the load is a
@@ -39,7 +47,7 @@ XBY TANK PRE LG VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * TANK CAPACITANCE TRIM
 * The MIM capacitors seen from TANK move by 10 % with the kit's passive corners. This gate capacitance is
 * near its threshold at the tank's DC level, so it loses capacitance where the MIM gains it (slow, cold,
-* low supply) and gains it at fast, hot, high supply. It cuts the spread from 18 fF to about 7 fF.
+* low supply) and gains it at fast, hot, high supply. It cuts the spread from 18 fF to about 6 fF.
 XVC VSS TANK VSS VSS sg13_lv_nmos w=16u l=0.2u ng=8 as=2.72p ad=1.36p ps=19.4u pd=10.7u $ 2 um fingers, low channel resistance
 
 * IDLE SWITCH

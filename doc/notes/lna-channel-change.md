@@ -16,3 +16,7 @@ In lna_change at tt, with the cascode gate fed from EN through a divider of abou
 - The replica sink in the bias was trimmed so that VREP matches the operating tank level at tt (0.611 V against 0.611 V).
 
 The excursion is now 32 mV at tt, 70 mV at ss_cold and 153 mV at ff_hot. The remaining error comes from the replica current, which is drawn from VBN while the LNA current comes from VG_LNA, so their ratio moves over the corners. Deriving the replica sink from VG_LNA with a finger of the input device is the next step.
+
+## Replica from the input device
+
+The replica sink is now one finger of the input device on VG_LNA under a cascode finger, and the replica load is one of the 29 load fingers, so VREP follows the selected tank's DC level over corners (596 against 592 mV at tt, 451 against 449 mV at ss_cold and 742 against 737 mV at ff_hot in lna_ac).

@@ -10,4 +10,4 @@ At 0.13 um the drain-induced barrier lowering is strong, so the mirror ratio dep
 
 ## Fix
 
-The input device and its diode in the bias now use 0.2 um fingers of exactly the same width (1.2 um), and the input device has 29 fingers. The channel draws 102.9 uA at tt. The narrow-width effect is also removed from the ratio because every finger has the same geometry. The same rule is used for the PMOS load and its replica (0.55 um fingers) and for the load switch and its replica (0.8 um fingers).
+The input device and its diode in the bias now use 0.2 um fingers of exactly the same width (1.2 um), and the input device has 29 fingers. The channel draws 102.9 uA at tt. The narrow-width effect is also removed from the ratio because every finger has the same geometry. The same rule is used for the PMOS load and its replica (0.76 um fingers since the gm bias, 0.55 um before) and for the load switch and its replica (0.8 um fingers).

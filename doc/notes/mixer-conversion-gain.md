@@ -26,3 +26,7 @@ The transconductor carries about 62 uA there, because the reference current on V
 The switch common node follows the LO high level at VDD less the switch VGS (about 0.75 V), while the loads sit near 0.80 V, so the on switch is in triode.
 The drop across the loads must stay below the switch VGS less its saturation voltage (about 0.35 V) at every corner.
 A mixer bias that holds the load drop over corners, or a smaller load with the gain found elsewhere, is needed and has not been tried.
+
+## Fixed with the gm bias
+
+The mixer transconductor is now biased by a constant-gm loop of its own, and the servo injection's common mode no longer flows in the loads (see the notes on the mixer gm bias and the servo corner). The if_block bench gives 43.3 dB at tt, 42.1 dB at ss_cold and 43.5 dB at ff_hot from MIXIN to the detector input, with the switches saturated at every corner (doc/records/mixer.md).

@@ -1,12 +1,12 @@
 # Corner-dependent tank capacitance
 
-Written by `make record-tank` on 2026-12-20. Generated file: rerun the target to renew it.
+Written by `make record-tank` on 2026-12-21. Generated file: rerun the target to renew it.
 
 Command: `signoff sim signoff/subtank.toml tank_ac --corner ss_cold,ff_hot --out build/records/tank` (schematic netlists).
 
 | Corner | Capacitance on TANK (fF) |
 |---|---|
-| ss_cold | 160.20 |
-| ff_hot | 136.77 |
+| ss_cold | 175.25 |
+| ff_hot | 169.39 |
 
-Difference: 23.43 fF against a budget of 10 fF (over).
+Difference: 5.86 fF against a budget of 10 fF (within).
