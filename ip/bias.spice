@@ -10,7 +10,7 @@ XMPB VBN PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.
 
 * LNA CONSTANT-GM LOOP
 * XLB and XLA are fingers of the LNA input device, each under a finger of its cascode, so they sit at the
-* LNA's own drain voltage. The loop sets gm of one finger to about 1.2/R_L, and VG_LNA gives the
+* LNA's own drain voltage. The loop sets gm of one finger to about 1/R_L, and VG_LNA gives the
 * 29-finger input device 29 times that.
 XLB XB VG_LNA VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the LNA input device, 3.8 uA
 XLA XA VG_LNA SA VSS sg13_lv_nmos w=4.8u l=0.2u ng=4 as=0.816p ad=0.816p ps=6.16u pd=6.16u $ four fingers, K = 4

@@ -19,32 +19,32 @@ clk rst_n enable channel[1:0] --> [subtank_ctrl] --> BIAS_EN LNA_EN1 LNA_EN2 RX_
 
 ## Results
 
-The rows below come from the schematic netlists (estimated wire loads, no layout) in one `signoff run signoff/subtank.toml` at revision 1826225 (`make signoff`, 56 minutes on a loaded machine). Two own rows come from `signoff sim` of the later cascode gate charge fix (noted in the table), which changes nothing on the tank at RF (lna_ac reads the same gain within 0.02 dB). The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
+The rows below come from the schematic netlists (estimated wire loads, no layout) in the `signoff run signoff/subtank.toml` of one `.ci/run` on a clean clone of revision 5fc964d, which ended in SIGNOFF OPEN after 51 minutes. The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 50.90 | 48.83 | 52.39 | met |
-| gain_ch2 (dB) | at least 45 | 50.60 | 48.56 | 52.25 | met |
-| rejection_ch1 (dB) | at least 30 | 31.17 | 30.53 | 32.07 | met |
-| rejection_ch2 (dB) | at least 30 | 45.42 | 43.00 | 51.06 | met |
-| noise_figure (dB, estimate) | at most 25, tt | 14.59 | | | met |
+| gain_ch1 (dB) | at least 45 | 50.90 | 48.82 | 52.44 | met |
+| gain_ch2 (dB) | at least 45 | 50.60 | 48.56 | 52.30 | met |
+| rejection_ch1 (dB) | at least 30 | 31.18 | 30.53 | 32.11 | met |
+| rejection_ch2 (dB) | at least 30 | 45.42 | 43.00 | 50.93 | met |
+| noise_figure (dB, estimate) | at most 25, tt | 14.60 | | | met |
 | power (mW) | at most 0.6, tt | 0.298 | | | met |
 | if_offset (mV, 30 samples) | at most 2 | 0.82 worst | | | met on the schematic |
 | if_offset_open (mV, 30 samples) | stretch | 1.50 to 39.9 | | | reported |
 | servo_corner (kHz) | 200 to 1000 | 530.6 | 359.2 | 745.7 | met |
 | servo_stability (deg) | at least 60 | 71.2 | 74.7 | 69.0 | met |
 | startup (us) | at most 6 | 1.19 | 1.76 | 0.83 | met |
-| startup_mismatch (us, 10 samples) | at most 6 | 2.03 worst | | | met |
-| bias_start (us, every loop) | at most 2 | 0.38 | 0.87 | 0.25 | met |
-| tank_stability | at most 0.01 | 0.00027 | 0.00025 | 0.00037 | met |
-| load_damping (%) | at most 10 | 1.58 | 1.38 | 1.89 | met |
+| startup_mismatch (us, 10 samples) | at most 6 | 2.46 worst | | | met |
+| bias_start (us, every loop) | at most 2 | 0.35 | 0.47 | 0.34 | met |
+| tank_stability | at most 0.01 | 0.00028 | 0.00026 | 0.00039 | met |
+| load_damping (%) | at most 10 | 1.59 | 1.39 | 1.87 | met |
 | burst_eye, wakeup_eye (mV) | at least 10 | | | | benches not written yet |
 | model_gain, sensitivity | | | | | model not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
 | flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.094 | | | met |
 | flow_routing | 0 | 0 | | | met |
-| channel_change_settle (ns, own row, after the fix) | at most 500 | 28 | 391 | 30 | met |
-| lna_ready (us, own row, after the fix) | at most 1.5 | 0.65 | 0.94 | 0.41 | met |
+| channel_change_settle (ns, own row) | at most 500 | 28 | 391 | 30 | met |
+| lna_ready (us, own row) | at most 1.5 | 0.62 | 0.93 | 0.49 | met |
 
 The load_damping figure is read at the load gate, which is the tank's DC level averaged by R_B C_B. The tank node itself first jumps by the step current over its mid-band conductance before the loop acts, by 28 to 53 mV for the bench's 2 uA step, and that jump is printed beside it. Channel 1 rejection holds the row at every corner but stays under 31 dB at ss_cold.
 
@@ -110,7 +110,17 @@ The LNA start-up and channel-change benches (lna_start, lna_change) carry no RF 
 
 The first-cut eye benches are far longer. At 3 ps the from-enable burst bench (8.8 us) is 3.2 M points and the packet bench (13 us) about 4.8 M, which is about 2 and a little over 3 hours on one core, past the 120 minutes that CI may take. They run from their own configuration, `bench/long/subtank.toml`, through `make burst` and `make packet`, with the results in `doc/records/eyes.md`. The locked eye rows now ask for shorter runs (burst from the receive operating point, wakeup from enable at tt), whose benches are not written yet, so burst_eye and wakeup_eye stand in `signoff/pending`. The step is never coarsened to fit.
 
-`make signoff` starts every run at once (`-j 40`), so that the 30-minute benches are not queued behind the many short ones. One whole `.ci/run` on a clean clone of revision d71adcf took 72 minutes, with the eye benches and the step-halving record running on the same machine at a higher priority. On an idle machine the signoff run is bounded by the gain benches and the noise estimate, about 35 to 40 minutes.
+`make signoff` starts every run at once (`-j 40`), so that the 30-minute benches are not queued behind the many short ones. One whole `.ci/run` on a clean clone of revision 5fc964d, with nothing else running, took 51 minutes (3071 s): 3011 s for the spec check, 34 s for the three planted faults, and the rest for the build and the unit tests. Its longest runs, each sharing the 8 cores with all the others, were:
+
+| Run | Wall time (s) | Time points |
+|---|---|---|
+| rf_ch2 at ff_hot | 3010 | two transients of about 527,000 |
+| rf_ch1 at ff_hot | 3000 | the same |
+| rf_ch1 at ss_cold | 2825 | the same |
+| rf_ch2 at tt | 2823 | the same |
+| rf_ch2 at ss_cold | 2822 | the same |
+
+The wall times are read from the run folders. Only rf_ch1 at tt reports its own resources: its first transient had 527,054 points in 1644 s. The noise estimate took 1678 s, lna_loop 1500 s a corner, lna_change about 900 s and lna_start about 840 s. CPU time was not measured run by run.
 
 ## Open items
 
