@@ -16,9 +16,9 @@ XLB XB VG_LNA VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.0
 XLA XA VG_LNA SA VSS sg13_lv_nmos w=4.8u l=0.2u ng=4 as=0.816p ad=0.816p ps=6.16u pd=6.16u $ four fingers, K = 4
 XRL SA VSS VSS rppd w=1u l=57u b=0 $ 15k, gm of the LNA 1.9 mS at tt
 XCB VG_LNA VCASC XB VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ cascode finger; at 0.8 um XB matches the LNA's drain within 10 mV
-XCA DA VCASC XA VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XCA DA VCASC XA VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ copy of XCB
 XPA DA DA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ long for a small supply sensitivity
-XPB VG_LNA DA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XPB VG_LNA DA VDD VDD sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ copy of XPA, equal branch currents
 
 * LNA LOOP START-UP
 * The loop has a zero-current state of its own. XSUL feeds VG_LNA from BIAS_EN until XPS, a copy of the
@@ -42,7 +42,7 @@ XCVC VCASC VSS cap_cmim w=14u l=14u $ 294f, absorbs the charge of a cascode gate
 * cascode finger, so VREP follows the selected tank's DC level over corners.
 XMSR SR VSS VDD VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u $ one finger of the load switch
 XMPR VREP VREP SR VDD sg13_lv_pmos w=0.76u l=0.5u ng=1 as=0.258p ad=0.258p ps=2.2u pd=2.2u $ one finger of the load
-XCR VREP VCASC XR VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u
+XCR VREP VCASC XR VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ cascode finger, as above XLB
 XLR XR VG_LNA VSS VSS sg13_lv_nmos w=1.2u l=0.2u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u $ one finger of the input device
 XCREP VREP VDD cap_cmim w=30u l=30u $ 1.35p, idle tanks see RF ground through the idle switch
 
@@ -56,17 +56,17 @@ XMOFF PG BIAS_EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.6
 * PRE is high from BIAS_EN until a reference current has charged XCD to the inverter threshold, about
 * 0.5 us after the reference starts. The LNAs diode-connect their loads while it is high.
 XIB ENBB BIAS_EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
-XIBP ENBB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XIBP ENBB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, same as XIB
 XPT DL PG VDD VDD sg13_lv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ about 1.25 uA from the reference
 XNT DL ENBB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ empties the timer while disabled
 XCD DL VSS cap_cmim w=26u l=26u $ 1.0p
-XID1 DLB DL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIP1 DLB DL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNA1 PREB BIAS_EN NM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XNA2 NM DLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA1 PREB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XPA2 PREB DLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XIN2 PRE PREB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XID1 DLB DL VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter, slow input edge only
+XIP1 DLB DL VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, same as XID1
+XNA1 PREB BIAS_EN NM VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum NAND of BIAS_EN and DLB
+XNA2 NM DLB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, series with XNA1
+XPA1 PREB BIAS_EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum NAND pull-up
+XPA2 PREB DLB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum NAND pull-up
+XIN2 PRE PREB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum output inverter
 XIP2 PRE PREB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives two gate lines
 
 * WIRE ESTIMATES

@@ -5,9 +5,9 @@
 * cascode gate directly, so both currents stop within a nanosecond of each other, and the idle switch
 * follows through XREN XCEN once the tank no longer moves.
 XNN1 ENI EN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ NOR of EN and PRE
-XNN2 ENI PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XNN2 ENI PRE VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum, parallel with XNN1
 XNP1 NP EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ series pair, twice the width
-XNP2 ENI PRE NP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XNP2 ENI PRE NP VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ same as XNP1
 XREN ENI ENB VSS rhigh w=0.5u l=34u b=0 $ 110k
 XCEN ENB VSS cap_cmim w=10u l=10u $ 150f, 16 ns, and holds the idle switch gate quiet at RF
 
@@ -31,7 +31,7 @@ XCC CASC VSS cap_cmim w=14u l=14u $ 294f, RF ground for the cascode gate
 * about 0.1 us and throws the new tank to 0.9 V. XCK brings nearly that charge from the enable edge
 * instead (ACT swings VDD, CASC rises to 0.6 to 0.7 VDD), and removes it again at a disable.
 XAN ACT ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum inverter
-XAP ACT ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XAP ACT ENI VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice XAN for a balanced edge into XCK
 XCK ACT CASC cap_cmim w=12u l=12u $ 216f, XCC times VCASC over VDD at ss_cold; more charge only lifts X for a moment
 
 * SELF-BIASED LOAD

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The first constant-gm loop for the LNA took its cascode gate (VCASC) from a third branch of its own PMOS mirror. In a transient from BIAS_EN low at tt, VG_LNA sat at 0.25 V for more than 0.7 us and the LNA drew no current until about 2.6 us after the enable pin.
+The first constant-gm loop for the LNA took its cascode gate (VCASC) from a third branch of its own PMOS mirror. In a transient from BIAS_EN low at tt (schematic, a scratch deck of the bias and both LNAs that is not kept), VG_LNA sat at 0.25 V for more than 0.7 us and the LNA drew no current until about 2.6 us after the enable pin.
 
 ## Cause
 
@@ -16,4 +16,4 @@ The first constant-gm loop for the LNA took its cascode gate (VCASC) from a thir
 - The start-up senses the loop current itself. XPS copies it into 1 MOhm, and XSUL feeds VG_LNA from BIAS_EN until about 0.9 uA flows. XSUL is 0.5/4 um, so VG_LNA does not run far past its level before the loop takes over.
 - The LNA gate resistors were cut from 110 kOhm to 20 kOhm, so the 1 pF of each gate node settles in about 25 ns.
 
-The loop now starts 0.11 to 0.12 us after the supply ramp or the enable (bias_start at the three corners, schematic).
+With every loop read, bias_start gives the latest start at 0.35, 0.47 and 0.34 us at tt, ss_cold and ff_hot (schematic, in the signoff run of the clean-clone CI of revision 5fc964d).

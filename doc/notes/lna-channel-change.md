@@ -19,4 +19,4 @@ The excursion is now 32 mV at tt, 70 mV at ss_cold and 153 mV at ff_hot. The rem
 
 ## Replica from the input device
 
-The replica sink is now one finger of the input device on VG_LNA under a cascode finger, and the replica load is one of the 29 load fingers, so VREP follows the selected tank's DC level over corners (596 against 592 mV at tt, 451 against 449 mV at ss_cold and 742 against 737 mV at ff_hot in lna_ac).
+The replica sink is now one finger of the input device on VG_LNA under a cascode finger, and the replica load is one of the 29 load fingers, so VREP follows the selected tank's DC level over corners (596 against 592 mV at tt, 451 against 449 mV at ss_cold and 742 against 737 mV at ff_hot in lna_ac, schematic).

@@ -2,7 +2,7 @@
 
 ## What failed
 
-The design review suggested a smaller idle switch to cut the junction capacitance on the tank. With 10 um in place of 30 um, channel 1 rejection fell from 32.3 dB to 29.8 dB at tt in a private .ac of both channels into the mixer gate, with the resonators retuned to the new peak.
+The design review suggested a smaller idle switch to cut the junction capacitance on the tank. With 10 um in place of 30 um, channel 1 rejection fell from 32.3 dB to 29.8 dB at tt in a scratch .ac of both channels into the mixer gate (schematic, not kept; lna_ac is its committed successor), with the resonators retuned to the new peak.
 
 ## Cause
 

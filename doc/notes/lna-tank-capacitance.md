@@ -6,7 +6,7 @@ In the first cut tank_ac gave 149 fF at tt, 160 fF at ss_cold and 137 fF at ff_h
 
 ## Cause
 
-A private .ac with the MIM capacitors replaced by ideal ones of the same tt value showed that 15 of the 18 fF that remained after the first fixes come from the MIM corners (plus and minus 10 %), through the Q cell (CQ in series with CX) and the coupling capacitor with the mixer gate behind it. The junctions on TANK add only about 3 fF of spread. The off idle switch adds about 26 fF but moves by only 2 fF.
+A scratch .ac (schematic, not kept) with the MIM capacitors replaced by ideal ones of the same tt value showed that 15 of the 18 fF that remained after the first fixes come from the MIM corners (plus and minus 10 %), through the Q cell (CQ in series with CX) and the coupling capacitor with the mixer gate behind it. The junctions on TANK add only about 3 fF of spread. The off idle switch adds about 26 fF but moves by only 2 fF.
 
 ## What was tried
 
