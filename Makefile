@@ -1,12 +1,12 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/subtank.toml
-# Oversubscribed on purpose: every run starts at once, so the longest benches are not queued behind the short ones
-JOBS ?= 40
+# Oversubscribed on purpose: every run (84 of them) starts at once, so none is queued behind another; the
+# longest, wakeup, raises its own priority (bench/raise_priority.sh)
+JOBS ?= 96
 
-.PHONY: all setup rtl test logic packet burst plots signoff sim records record-step record-tank record-crossings record-mixer record-bias clean
+.PHONY: all setup rtl test logic packet burst plots plot-burst plot-packet matplotlib signoff sim records record-step record-tank record-crossings record-mixer record-bias record-ci clean
 LONG := bench/long/subtank.toml
-ALL_CORNERS := tt,ss_cold,ff_hot
 
 all: rtl
 
@@ -29,12 +29,17 @@ logic: setup
 	bash tests/rtl/run.sh
 
 # BENCHES
-# The eye benches take hours at their 3 ps step, so they run from their own configuration, outside CI
+# The burst eye from the receive operating point, about half an hour at tt: prints eye_mv and draws the eye
+BURST_RUN = build/burst/spec/burst/$(or $(CORNER),tt)
+burst: setup rtl
+	$(SIGNOFF) sim $(CONFIG) burst --corner $(or $(CORNER),tt) --out build/burst
+	@$(MAKE) --no-print-directory matplotlib
+	$(PYTHON) -m subtank.plots $(BURST_RUN) --bits $(BURST_BITS) --output build/burst/burst_eye.png \
+	  --title "burst bench, $(or $(CORNER),tt), schematic: channel 1 bits 101 at -50 dBm from 0.7 us"
+
+# The long packet takes about two hours at its 3 ps step, so it runs from its own configuration, outside CI
 packet: setup rtl
 	$(SIGNOFF) sim $(LONG) packet --corner tt
-
-burst: setup rtl
-	$(SIGNOFF) sim $(LONG) burst --corner $(or $(CORNER),$(ALL_CORNERS))
 
 sim: setup rtl
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
@@ -42,14 +47,23 @@ sim: setup rtl
 signoff: setup rtl
 	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
 
-# DATASHEET PLOT
-# Drawn from the last make packet run, or from PACKET_RUN
+# DATASHEET PLOTS
+# Drawn from the last make burst and make packet runs, or from BURST_RUN and PACKET_RUN
+BURST_BITS := 1.2e-6:1,2.2e-6:0,3.2e-6:1
 PACKET_RUN ?= build/signoff/subtank.sim.packet/spec/packet/tt
-PACKET_BITS := 6.7e-6:1,7.7e-6:0,8.7e-6:1,10.9e-6:1,11.9e-6:0,12.9e-6:1
-plots: setup
+PACKET_BITS := 2.5e-6:1,3.5e-6:0,4.5e-6:1,6.7e-6:1,7.7e-6:0,8.7e-6:1
+plots: plot-burst plot-packet
+
+matplotlib: setup
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+
+plot-burst: matplotlib
+	$(PYTHON) -m subtank.plots $(BURST_RUN) --bits $(BURST_BITS) --output doc/burst_eye.png \
+	  --title "burst bench, tt, schematic: channel 1 bits 101 at -50 dBm from 0.7 us"
+
+plot-packet: matplotlib
 	$(PYTHON) -m subtank.plots $(PACKET_RUN) --bits $(PACKET_BITS) --output doc/packet_eye.png \
-	  --title "packet bench, tt, schematic: channel 1 bits 101, channel change at 9.2 us, channel 2 bits 101"
+	  --title "packet bench, tt, schematic: channel 1 bits 101, channel change at 5.03 us, channel 2 bits 101"
 
 # RECORDS FOR THE DESIGN REVIEW
 # record-step also writes the cost per time point of its 2 ps run
@@ -57,6 +71,10 @@ records: record-step record-tank
 
 record-step record-tank record-crossings record-mixer record-bias: record-%: setup rtl
 	$(PYTHON) -m subtank.records $*
+
+# Reads the run folders and build/ci/run.txt that the last .ci/run left in this tree
+record-ci:
+	$(PYTHON) -m subtank.records ci
 
 clean:
 	rm -rf build

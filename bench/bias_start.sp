@@ -79,6 +79,10 @@ echo "lna_start_us = $&lna_us"
 echo "mix_start_us = $&mix_us"
 echo "start_us = $&start"
 echo "alive_checks_s = $&alive"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -32,7 +32,7 @@ ccpl_idle MIXIN 0 50f
 * DEVICE UNDER TEST
 xmix VDD VSS MIXIN LOP LON VDD LDP LDN IFP IFN mixer
 xif VDD VSS IFP IFN OUTP OUTN LDP LDN VBN RX_EN SERVO_FAST ifchain
-xdet VDD VSS OUTP OUTN DET_OUT DET_REF VBN detector
+xdet VDD VSS OUTP OUTN DET_OUT DET_REF VBN VSS detector
 cdet_out DET_OUT 0 1p
 cdet_ref DET_REF 0 1p
 

@@ -1,4 +1,6 @@
 * lna_change: channel 1 to channel 2 with break-before-make, no RF, from BIAS_EN low
+* Without RF only DC levels are read, low-passed over 10 ns, so a 100 ps step is enough: the figures agree with
+* a 20 ps run within 0.3 % (design note "The LNA benches need no 20 ps step").
 
 * SUPPLY AND ENABLES
 * BIAS_EN and channel 1 rise at 0.1 us; both channels are low from 2.00 to 2.05 us, then channel 2 is selected.
@@ -37,7 +39,7 @@ CLI iload_dc 0 10p
 set num_threads=1
 option method=trap
 save v(tank2_dc) v(iload_dc)
-tran 10p 7u 0 20p
+tran 10p 7u 0 100p
 let iload = 1m*v(iload_dc)
 meas tran level_final avg v(tank2_dc) from=6.5u to=7u
 meas tran level_max max v(tank2_dc) from=2.05u to=7u
@@ -54,6 +56,10 @@ let outside = abs(iload - iload_final) gt 0.05*iload_final
 let last_out = vecmax(time*outside)
 let settle_ns = 1e9*(last_out - 2.05u)
 echo "load_settle_ns = $&settle_ns"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

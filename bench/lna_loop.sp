@@ -15,6 +15,9 @@ XFBAR tank 0 fbar1
 * RF SOURCE AT REST
 RSRC rfin 0 50
 
+* The KLU solver saves about a tenth of the time of the 3 ps ring-down.
+.option klu
+
 * MIXER AS THE NEXT STAGE
 * LO at the on state of LOP, and the idle channel's coupling capacitor into a tank held at VREP
 XMIX vdd 0 out vdd 0 bias_en ldp ldn ifp ifn mixer
@@ -49,6 +52,10 @@ let overshoot = 100*(level_peak - level_final)/(level_final - level_start)
 let jump_mv = 1000*(tank_jump - level_final)
 echo "load_overshoot_pct = $&overshoot"
 echo "tank_jump_mv = $&jump_mv"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

@@ -1,6 +1,7 @@
 * lna_start: enable pin to a settled LNA, channel 1, no RF, LO pins at their common mode
 * The control block raises BIAS_EN and LNA_EN1 at its second clock edge, 0.1 us after the enable pin at t = 0.
-* Without RF only DC levels are read, so a 20 ps step is enough for the resonators.
+* Without RF only DC levels are read, low-passed over 10 ns, so the step need only follow them: at 100 ps the
+* figures agree with a 20 ps run within 0.1 % (design note "The LNA benches need no 20 ps step").
 
 * SUPPLIES
 vvdd vdd 0 {vdd}
@@ -42,7 +43,7 @@ cli current_dc 0 10p
 .control
 set num_threads=1
 save v(current_dc) v(xlna1.lg) v(xlna2.lg) v(vrep)
-tran 1n 6u 0 20p
+tran 1n 6u 0 100p
 let current = 1m*v(current_dc)
 let gate1 = v(xlna1.lg)
 let gate2 = v(xlna2.lg)
@@ -62,6 +63,10 @@ let idle_drift_mv = 1e3*abs(gate2_final - vrep_final)
 echo "ready_us = $&ready_us"
 echo "current_ua = $&current_ua"
 echo "idle_drift_mv = $&idle_drift_mv"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 
 .end

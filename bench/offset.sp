@@ -19,7 +19,7 @@ ccpl_idle MIXIN 0 50f
 vtp IFP INP dc 0 ac 1
 vtn IFN INN dc 0
 xif VDD VSS INP INN OUTP OUTN LDP LDN VBN RX_EN SERVO_FAST ifchain
-xdet VDD VSS OUTP OUTN DET_OUT DET_REF VBN detector
+xdet VDD VSS OUTP OUTN DET_OUT DET_REF VBN VSS detector
 cdet_out DET_OUT 0 1p
 cdet_ref DET_REF 0 1p
 
@@ -47,5 +47,9 @@ let open_offset_mv = abs(null) * 1e3
 echo "offset_mv = $offset_mv"
 echo "open_offset_mv = $&open_offset_mv"
 echo "chain_gain_db = $chain_gain_db"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 .end

@@ -19,7 +19,7 @@ vfast fast_src 0 pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)
 rfast fast_src servo_fast 1k
 
 .param maxstep=2p
-.option method=trap
+.option method=trap klu
 .tran 2p 1u 0.69u {maxstep}
 .control
 save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
@@ -42,5 +42,9 @@ run
 let pin = v(rfin)
 let ifd = v(xdut.ifop)-v(xdut.ifon)
 wrdata rf_oth.txt pin ifd
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 .end

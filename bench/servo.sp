@@ -19,7 +19,7 @@ ccpl2 mixinc 0 50f
 vtp ifpc inpc dc 0 ac 0.5
 vtn ifnc innc dc 0 ac 0.5 180
 xifc VDD VSS inpc innc outpc outnc ldpc ldnc VBN RX_EN SERVO_FAST ifchain
-xdetc VDD VSS outpc outnc detoc detrc VBN detector
+xdetc VDD VSS outpc outnc detoc detrc VBN VSS detector
 cdoc detoc 0 1p
 cdrc detrc 0 1p
 
@@ -30,7 +30,7 @@ xmixb VDD VSS mixinb LOP LON VDD ldpb ldnb ifpb ifnb mixer
 ccpl3 mixinb 0 50f
 ccpl4 mixinb 0 50f
 xifb VDD VSS ifpb ifnb outpb outnb injpb injnb VBN RX_EN SERVO_FAST ifchain
-xdetb VDD VSS outpb outnb detob detrb VBN detector
+xdetb VDD VSS outpb outnb detob detrb VBN VSS detector
 cdob detob 0 1p
 cdrb detrb 0 1p
 lbp injpb ldpb 1e9
@@ -91,5 +91,9 @@ echo "fast_corner_khz = $corner_fast"
 echo "margin_normal_deg = $margin_normal"
 echo "margin_fast_deg = $margin_fast"
 echo "passband_db = $passband"
+
+* COST, for the CI record
+rusage all
+shell sh $ROOT/bench/cpu_time.sh
 .endc
 .end

@@ -100,18 +100,18 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R3.4
      - READY came at 6 us and SERVO_FAST at 2.0 to 3.6 us, while the chain had settled at 1.2 to 2.3 us.
      - major
-     - Open. The control sequence is unchanged in this revision; the LNA row above is the first of the start-up rows that the earlier READY will rest on.
-     - startup and startup_mismatch rows (still against 6 us)
+     - SERVO_FAST runs from cycle 6 to cycle 24 (0.3 to 1.2 us after the enable pin) and READY rises at cycle 36 (1.8 us), 20 % over the slowest settling that the startup bench gave over the three corners and ten mismatch samples each at tt and ss_cold. On the way three start-up faults were mended: the servo's fast mode now senses the second IF stage, so it slews out of a saturated chain several times faster; four switched sinks on each detector output speed its descent while PRE is high; and MIXIN is biased through 30 kOhm instead of 130 kOhm, so the tank step at the end of PRE no longer moves the mixer's offset for half a microsecond (design notes on the servo's fast-mode slew, the detector's descent and the precharge kick).
+     - own rows startup_ready (every corner) and startup_ready_mismatch (ten samples at tt and at ss_cold), both at most 1.8 us; lna_ready stays at most 1.5 us
    * - R3.5
      - The from-enable eye benches took 2 to 3 hours a corner at their 3 ps step, past CI's limit.
      - blocking
-     - Open. burst_eye and wakeup_eye are listed in signoff/pending until their shorter benches exist.
-     - signoff/pending
+     - burst runs from the receive operating point at every corner (bits from 0.7 us, 3.21 us in all), wakeup from the enable pin with the control logic at tt (bits after READY, 4.51 us in all), both at 3 ps with the step's error stated in the deck. The channel change with the logic is the bench change (no RF, 1 ns step). The long packet is a make target whose result is in doc/records/eyes.md.
+     - burst_eye, wakeup_eye, own row channel_change_ready (change, every corner, at most 1.05 us after the pin change)
    * - R3.6
      - The revised bench set needs about 490 minutes of CPU, about 95 minutes on 8 loaded cores.
      - major
-     - Open with R3.5. The new benches of this revision without a tank in the signal path use the step their own signals need (lna_start and lna_change at 20 ps without RF).
-     - CI wall time in the README
+     - The eye benches end just after their last bit centre, the gain and eye transients use the KLU solver (about 9 % less time), the startup bench ends at 4 us instead of 12, the LNA start-up and channel-change benches run at 100 ps instead of 20 ps (their figures agree within 0.3 %), and the noise estimate takes the mixer's conversion gain from a transient of the mixer and IF chain alone at 5 ps. Each deck reports its own CPU time, and ``make record-ci`` writes the wall time and the five costliest runs of the last ``.ci/run`` into doc/records/ci.md.
+     - doc/records/ci.md
    * - R3.7
      - The new self-biased loops have zero-current states of their own, and bias_start read only the reference.
      - major

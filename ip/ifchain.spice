@@ -24,19 +24,23 @@ xt3 t3 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10
 * SERVO INTEGRATOR
 * Lossy RC on each side into one differential capacitor, split in two cross-connected halves so that
 * each node carries one bottom plate.
-xrbp OUTP xp VSS rhigh w=0.5u l=272u b=0 ; about 0.9 MOhm, bypassed in fast mode
-xrbn OUTN xn VSS rhigh w=0.5u l=272u b=0
-xrap xp SP VSS rhigh w=0.5u l=24u b=0 ; about 80 kOhm, sets the fast-mode corner
-xran xn SN VSS rhigh w=0.5u l=24u b=0
+xrbp OUTP SP VSS rhigh w=0.5u l=296u b=0 ; about 1 MOhm, sets the normal-mode corner
+xrbn OUTN SN VSS rhigh w=0.5u l=296u b=0
 xcda SP SN cap_cmim w=58u l=58u ; 5 pF
 xcdb SN SP cap_cmim w=58u l=58u
 
 * FAST MODE
-* The PMOS bypass needs an inverted control. One NMOS and a pull-up make it, and draw current only in fast mode.
+* The servo senses the second stage through a small resistor. With a third of the chain's gain in its
+* loop and the second stage's wider swing, a saturated chain slews the capacitor several times faster
+* than through the third stage at the same corner, and the third stage's pole leaves the loop.
+* o2p follows INP, as OUTP does. The PMOS switches need an inverted control: one NMOS and a pull-up
+* make it, and draw current only in fast mode.
 xinv fastb SERVO_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=.17p ad=.17p ps=1.7u pd=1.7u ; minimum size
 xrpu VDD fastb VSS rhigh w=0.5u l=170u b=0 ; about 0.5 MOhm, 2.4 uA while fast
-xfsp OUTP fastb xp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; on resistance well below the remaining resistor
-xfsn OUTN fastb xn VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
+xfsp o2p fastb xfp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; on resistance well below the resistor
+xfsn o2n fastb xfn VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
+xrfp xfp SP VSS rhigh w=0.5u l=3.6u b=0 ; about 12 kOhm; with the 33 kOhm second-stage loads it sets the fast-mode corner
+xrfn xfn SN VSS rhigh w=0.5u l=3.6u b=0
 
 * HOLD
 xhold SP RX_EN SN VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; minimum size

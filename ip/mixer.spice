@@ -29,7 +29,7 @@ xmoffq bd1 EN VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.
 
 * TRANSCONDUCTOR
 xgm tail MIXIN VSS VSS sg13_lv_nmos w=10u l=0.13u ng=10 as=2.04p ad=1.7p ps=16.1u pd=13.4u ; ten fingers of the bias diode
-xrg vgm MIXIN VSS rhigh w=0.5u l=40u b=0 ; about 130 kOhm, far above the 0.5 kOhm of the gate node at 2.4 GHz
+xrg vgm MIXIN VSS rhigh w=0.5u l=9.2u b=0 ; about 30 kOhm, far above the 0.5 kOhm of the gate node at 2.4 GHz, and low enough that a step on a tank reaches MIXIN only for about 5 ns
 
 * SWITCHING PAIR
 xswp LDP LOP tail VSS sg13_lv_nmos w=10u l=0.13u ng=2 as=2.55p ad=1.7p ps=15.4u pd=10.7u ; gate area for a small static-LO offset

@@ -16,7 +16,7 @@ xmixer VDD VSS MIXIN LOP LON BIAS_EN LDP LDN IFP IFN mixer
 xif VDD VSS IFP IFN IFOP IFON LDP LDN VBN RX_EN SERVO_FAST ifchain
 
 * DETECTOR
-xdet VDD VSS IFOP IFON DET_OUT DET_REF VBN detector
+xdet VDD VSS IFOP IFON DET_OUT DET_REF VBN PRE detector
 
 * WIRE ESTIMATES
 * The two LNA outputs meet at the mixer gate over about 60 um of Metal3 each

@@ -14,10 +14,15 @@ module subtank_ctrl (
 );
 
   // Cycles are numbered from the first clock edge that samples the enable pin high.
-  localparam logic [6:0] SyncCycle  = 7'd1;   // edge at which the synchronised enable rises
-  localparam logic [6:0] FastStart  = 7'd40;
-  localparam logic [6:0] FastEnd    = 7'd72;
-  localparam logic [6:0] ReadyCycle = 7'd120;
+  // BIAS_EN rises at cycle 2 (0.1 us) and the reference has started 0.2 to 0.35 us
+  // later. The servo runs fast from cycle FastStart until FastEnd, which leaves room
+  // after the bias block's precharge pulse, the latest analog event of the start
+  // (it ends about 1.1 us after the pin at ss_cold). READY waits for the slowest
+  // settling of the start-up bench over corners and mismatch, with margin.
+  localparam logic [5:0] SyncCycle  = 6'd1;   // edge at which the synchronised enable rises
+  localparam logic [5:0] FastStart  = 6'd6;   // 0.3 us
+  localparam logic [5:0] FastEnd    = 6'd24;  // 1.2 us
+  localparam logic [5:0] ReadyCycle = 6'd36;  // 1.8 us
   localparam logic [4:0] ChangeHold = 5'd20;  // READY low after a channel change
 
   localparam logic [1:0] Channel1    = 2'd0;  // 2.41 GHz
@@ -27,7 +32,7 @@ module subtank_ctrl (
   logic       enable_meta, enable_sync;
   logic [1:0] channel_meta, channel_sync, channel_last;
   logic       channel_stable;
-  logic [6:0] cycle, cycle_next;
+  logic [5:0] cycle, cycle_next;
   logic [4:0] hold, hold_next;
 
   // SYNCHRONISERS
@@ -62,7 +67,7 @@ module subtank_ctrl (
     else if (cycle == ReadyCycle)
       cycle_next = cycle;
     else
-      cycle_next = cycle + 7'd1;
+      cycle_next = cycle + 6'd1;
 
     if (!channel_stable)
       hold_next = ChangeHold;

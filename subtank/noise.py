@@ -1,8 +1,7 @@
 """Noise figure estimate of the receiver from the 50 ohm source.
 
 ngspice has no periodic noise analysis and its devices are silent in a
-transient, so the figure is cascaded from three runs of the whole receiver at
-the signoff corner:
+transient, so the figure is cascaded from three runs at the signoff corner:
 
 * .ac and .noise at the mixer input with the LO frozen (LOP high), giving the
   pin-to-mixer-input gain G1 and the noise density there in the signal band
@@ -11,8 +10,11 @@ the signoff corner:
   idle, giving the density Spost that the mixer and IF chain add (the frozen
   LO passes the transconductor's baseband noise, which the switching LO would
   not, so this part is pessimistic);
-* a transient with the LO running and a tone at the pin, giving the mixer's
-  conversion gain Gc from the mixer input to the detector input.
+* a transient of the mixer, IF chain and detector alone, with the LO running
+  and a tone fed to the mixer input through the two coupling capacitors,
+  giving the conversion gain Gc from the mixer input to the detector input.
+  No resonator is in it, so it runs at the 5 ps step that the LO edges and
+  the tone need rather than the 2 ps that a tank needs.
 
     F = 1 + (Gc^2 (Ssig + Simg) + Spost - Gc^2 G1^2 4kT Rs) / (Gc^2 G1^2 4k T0 Rs)
 
@@ -142,19 +144,34 @@ print s_post
 
 def conversion_gain(channel, folder):
     signal, _ = CHANNELS[channel]
-    control = """
+    body = f"""
+.include "{os.environ['SIGNOFF_HEADER']}"
+.include "{os.environ['SIGNOFF_NETLIST']}"
+vvdd vdd 0 {{vdd}}
+{RUNNING_LO}
+vfast fast_src 0 pwl(0 {{vdd}} 0.3u {{vdd}} 0.3001u 0)
+rfast fast_src servo_fast 1k
+xbias vdd 0 vdd vbn vg_lna vcasc vrep pre bias
+xmixer vdd 0 mixin lop lon vdd ldp ldn ifp ifn mixer
+xif vdd 0 ifp ifn ifop ifon ldp ldn vbn vdd servo_fast ifchain
+xdet vdd 0 ifop ifon det_out det_ref vbn pre detector
+cdet_out det_out 0 1p
+cdet_ref det_ref 0 1p
+* the two LNA coupling capacitors, fed by the tone in place of the tanks
+vtone tone 0 dc 0 sin(0 0.5m {signal} 0 0)
+ccpl tone mixin 100f
 .option method=trap
 .control
-save v(xdut.mixin) v(xdut.ifop) v(xdut.ifon)
-tran 2p 1u 0.69u 2p
-let mixin = v(xdut.mixin)
-let ifd = v(xdut.ifop)-v(xdut.ifon)
+save v(mixin) v(ifop) v(ifon)
+tran 5p 1u 0.69u 5p
+let mixin = v(mixin)
+let ifd = v(ifop)-v(ifon)
 set wr_singlescale
 set wr_vecnames
 wrdata conversion.txt mixin ifd
+rusage all
+shell sh {ROOT / 'bench' / 'cpu_time.sh'}
 .endc"""
-    lines = fixture(RUNNING_LO, (*enables(channel)[:2], "pwl(0 {vdd} 0.3u {vdd} 0.3001u 0)"))
-    body = lines + f"vrf rfsrc 0 dc 0 sin(0 100u {signal} 0 0)\n" + control
     run("conversion", body, folder)
     data = read_columns(folder / "conversion.txt", ["time", "mixin", "ifd"])
     time, mixin = last_window(data["time"], data["mixin"], WINDOW, "the mixer input")

@@ -18,7 +18,7 @@ def eye_plot(folder, bits, title, output):
     axes.plot(data["time"] * 1e6, data["det"] * 1e3, linewidth=0.8)
     for centre, value in bits:
         axes.axvline(centre * 1e6, color="tab:green" if value else "tab:red", linewidth=0.6, linestyle="--")
-    axes.set_xlabel("time from reset (us)")
+    axes.set_xlabel("time (us)")
     axes.set_ylabel("DET_OUT - DET_REF (mV)")
     axes.set_title(title, fontsize=9)
     axes.grid(alpha=0.3)

@@ -316,13 +316,99 @@ def record_mixer():
     return held
 
 
+# CI RECORD
+
+CPU_LINE = re.compile(r"ngspice CPU time: ([0-9.]+) s")
+POINTS_LINE = re.compile(r"Transient timepoints\s*=\s*(\d+)")
+ELAPSED_LINE = re.compile(r"Total elapsed time \(seconds\)\s*=\s*([0-9.]+)")
+
+
+def run_cost(folder):
+    """CPU seconds, time points and wall seconds of one run folder, summed over its ngspice logs.
+
+    Each deck reports its CPU time last (bench/cpu_time.sh) and ngspice's rusage counts are
+    cumulative, so the last report of each log holds the whole run. Returns None for a folder
+    whose logs report no CPU time.
+    """
+    cpu = points = wall = 0.0
+    found = False
+    for log in sorted(folder.glob("*.log")):
+        text = log.read_text(errors="replace")
+        times = CPU_LINE.findall(text)
+        if not times:
+            continue
+        found = True
+        cpu += float(times[-1])
+        counts = POINTS_LINE.findall(text)
+        points += int(counts[-1]) if counts else 0
+        elapsed = ELAPSED_LINE.findall(text)
+        wall += float(elapsed[-1]) if elapsed else 0.0
+    return (cpu, int(points), wall) if found else None
+
+
+def ci_costs(spec):
+    """{(bench, run): (cpu_s, points, wall_s)} of every run under SPEC, and the runs without a CPU report."""
+    costs, silent = {}, []
+    for folder in sorted(path for path in spec.glob("*/*") if path.is_dir()):
+        cost = run_cost(folder)
+        if cost is None:
+            silent.append(f"{folder.parent.name} {folder.name}")
+        else:
+            costs[(folder.parent.name, folder.name)] = cost
+    if not costs:
+        raise RecordError(f"no run under {spec} reports its CPU time")
+    return costs, silent
+
+
+def read_ci_run(path):
+    """The key = value lines that .ci/run writes at its end."""
+    try:
+        fields = dict(line.split("=", 1) for line in path.read_text().split() if "=" in line)
+        return {"seconds": int(fields["seconds"]), "revision": fields["revision"], "date": fields["date"],
+                "status": int(fields["status"])}
+    except FileNotFoundError:
+        raise RecordError(f"{path} does not exist: run .ci/run first") from None
+    except (KeyError, ValueError) as error:
+        raise RecordError(f"{path} is not a record of .ci/run: {error}") from None
+
+
+def record_ci():
+    """Wall time of the last .ci/run in this tree, and its five costliest runs by CPU time."""
+    run = read_ci_run(ROOT / "build" / "ci" / "run.txt")
+    costs, silent = ci_costs(ROOT / "build" / "signoff" / "subtank" / "spec")
+    longest = sorted(costs.items(), key=lambda item: item[1][0], reverse=True)[:5]
+    total = sum(cost[0] for cost in costs.values())
+    spec = ROOT / "build" / "signoff" / "subtank" / "spec"
+    priority = sorted({line.split(":", 1)[1].strip() for log in spec.glob("*/*/run.log")
+                       for line in log.read_text(errors="replace").splitlines()
+                       if line.startswith("raise_priority.sh:")})
+    rows = [f"| {bench} | {name} | {cpu / 60:.1f} | {points:,} | {wall / 60:.1f} |"
+            for (bench, name), (cpu, points, wall) in longest]
+    write("ci", "CI time", [
+        f"From the `.ci/run` of revision {run['revision']} on {run['date']}, which exited with status {run['status']}"
+        f" after {run['seconds'] / 60:.1f} minutes ({run['seconds']} s) on {os.cpu_count()} cores.",
+        "The figures below are read from the run folders of its `signoff run`: each deck reports its own CPU time"
+        " (bench/cpu_time.sh) and ngspice's time points and elapsed time.",
+        "",
+        "| Bench | Run | CPU (min) | Time points | Wall (min) |",
+        "|---|---|---|---|---|",
+        *rows,
+        "",
+        f"CPU time of all {len(costs)} runs that report it: {total / 60:.0f} minutes.",
+        "Priority of the wakeup run (bench/raise_priority.sh): " + ("; ".join(priority) if priority else "not reported") + ".",
+        "Runs that report no CPU time (command benches, or decks without the report): "
+        + (", ".join(silent) if silent else "none") + ".",
+    ])
+    return run["status"] == 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["step", "tank", "crossings", "mixer", "bias"])
+    parser.add_argument("record", choices=["step", "tank", "crossings", "mixer", "bias", "ci"])
     args = parser.parse_args(argv)
     try:
         held = {"step": record_step, "tank": record_tank, "crossings": record_crossings, "mixer": record_mixer,
-                "bias": record_bias}[args.record]()
+                "bias": record_bias, "ci": record_ci}[args.record]()
     except (RecordError, OSError, KeyError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

@@ -1,6 +1,9 @@
 import math
+from pathlib import Path
 
-from subtank.records import Limit, crossing_table, number
+import pytest
+
+from subtank.records import Limit, RecordError, ci_costs, crossing_table, number, read_ci_run, run_cost
 
 CROSSINGS = ["slow", "fast"]
 LIMITS = {
@@ -99,3 +102,29 @@ def test_unknown_figure_missing_or_garbled_at_one_crossing_fails():
     assert "| gm_us |  | 410 | not printed |" in lines
     assert "| det_step_mv |  | 3.1 | unreadable |" in lines
     assert misses == ["if_block.gm_us at fast: not printed", "if_block.det_step_mv at fast: unreadable"]
+
+
+# CI RECORD
+CASES = Path(__file__).parent / "cases" / "ci"
+
+
+def test_run_cost_takes_the_last_cumulative_report():
+    assert run_cost(CASES / "spec" / "rf_ch1" / "tt") == (1780.4, 1054108, 1801.0)
+
+
+def test_run_without_cpu_report_is_listed_not_counted():
+    costs, silent = ci_costs(CASES / "spec")
+    assert costs == {("rf_ch1", "tt"): (1780.4, 1054108, 1801.0)}
+    assert silent == ["logic tt"]
+
+
+def test_ci_run_record_must_be_complete(tmp_path):
+    good = tmp_path / "run.txt"
+    good.write_text("seconds=3071\nrevision=5fc964d\ndate=2026-12-21\nstatus=0\n")
+    assert read_ci_run(good) == {"seconds": 3071, "revision": "5fc964d", "date": "2026-12-21", "status": 0}
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("seconds=fifty\nrevision=5fc964d\ndate=2026-12-21\nstatus=0\n")
+    with pytest.raises(RecordError):
+        read_ci_run(garbled)
+    with pytest.raises(RecordError):
+        read_ci_run(tmp_path / "missing.txt")

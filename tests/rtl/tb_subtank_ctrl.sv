@@ -7,6 +7,11 @@ module tb_subtank_ctrl;
   localparam real Period = 50.0;  // 20 MHz
   localparam int  Seed   = 20240611;
   localparam int  RandomSteps = 4000;
+  // The sequence as the architecture's control-logic table gives it, counted in
+  // edges from the first edge that samples the enable pin high.
+  localparam int  FastStart  = 6;
+  localparam int  FastEnd    = 24;
+  localparam int  ReadyCycle = 36;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -75,8 +80,8 @@ module tb_subtank_ctrl;
     expected[4] = on && settled && code == 2'd0;
     expected[3] = on && settled && code == 2'd1;
     expected[2] = on;
-    expected[1] = on && cycle >= 40 && cycle < 72;
-    expected[0] = on && selected && cycle >= 120 && edges - last_unsettled >= 20;
+    expected[1] = on && cycle >= FastStart && cycle < FastEnd;
+    expected[0] = on && selected && cycle >= ReadyCycle && edges - last_unsettled >= 20;
     edges++;
   endtask
 
@@ -153,14 +158,14 @@ module tb_subtank_ctrl;
       set_pins(1'b0, code[1:0]);
       wait_cycles(6);
       set_pins(1'b1, code[1:0]);
-      wait_cycles(140);
+      wait_cycles(ReadyCycle + 20);
       set_pins(1'b0, code[1:0]);
       wait_cycles(10);
     end
 
     // changes after READY, both ways and through the unused codes
     set_pins(1'b1, 2'd0);
-    wait_cycles(130);
+    wait_cycles(ReadyCycle + 10);
     for (int step = 0; step < 8; step++) begin
       settle_offset();
       channel = step[0] ? 2'd0 : 2'd1;
@@ -194,15 +199,19 @@ module tb_subtank_ctrl;
       wait_cycles(5);
     end
 
-    // disable during the sequence, reset while running
+    // disable in fast mode and between fast mode and READY, reset while running
     set_pins(1'b1, 2'd1);
-    wait_cycles(50);
+    wait_cycles(FastStart + 4);
     set_pins(1'b0, 2'd1);
     wait_cycles(3);
     set_pins(1'b1, 2'd1);
-    wait_cycles(125);
+    wait_cycles(FastEnd + 8);
+    set_pins(1'b0, 2'd1);
+    wait_cycles(3);
+    set_pins(1'b1, 2'd1);
+    wait_cycles(ReadyCycle + 5);
     apply_reset();
-    wait_cycles(130);
+    wait_cycles(ReadyCycle + 10);
     set_pins(1'b0, 2'd0);
     wait_cycles(4);
   endtask

@@ -64,14 +64,14 @@ The LNA's gm misses the 10 % aim of the design review, mostly through the rppd s
 
 ## Set-up and use
 
-Two commands do all the set-up (they install pytest if it is missing and build the control block for co-simulation):
+Two commands do all the set-up (they install pytest and matplotlib if they are missing and build the control block for co-simulation):
 
 ```
-make packet   # the whole receiver with its logic, typical corner: channel 1, a channel change, channel 2; prints eye_mv
-make test     # unit tests of the measurement module and the RTL benches
+make burst    # the receiver in its receive state, typical corner: bits 101 at -50 dBm on channel 1; prints eye_mv, draws build/burst/burst_eye.png
+make test     # unit tests of the measurement and record modules, and the RTL benches
 ```
 
-`make packet` takes a little over 3 hours on one core, because the FBAR tanks need a 3 ps step over 13 us. Its recorded result (`doc/records/eyes.md`) is from the first cut; it has not been rerun on this revision. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`.
+`make burst` takes about half an hour on one core, because the FBAR tanks need a 3 ps step over its 3.21 us; `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`.
 
 `signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. It now ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet.
 
@@ -80,12 +80,13 @@ Other targets:
 | Target | What it runs |
 |---|---|
 | `make sim BENCH=rf_ch1 CORNER=ss_cold` | one bench at one corner |
-| `make burst` | the burst bench at the three corners (about 2 hours each, in parallel) |
+| `make packet` | the whole receiver with its logic at tt: channel 1 bits, a channel change at the pins, channel 2 bits (about two hours on one core, outside CI) |
 | `make logic` | the RTL benches in Icarus |
 | `make record-step`, `make record-tank` | the design-review records in `doc/records/` (the step record also writes the cost per point) |
 | `make record-bias`, `make record-mixer` | gm and current of the RF devices, and the mixer's conversion gain, LO residue and headroom, at the three corners |
 | `make record-crossings` | the shortest bench of each block at the four corner crossings, from `bench/crossings/subtank.toml` (about 25 minutes) |
-| `make plots` | the datasheet plot of the last packet run, `doc/packet_eye.png` |
+| `make record-ci` | the CI record `doc/records/ci.md`, from the run folders and the wall time that the last `.ci/run` left in this tree |
+| `make plots` | the datasheet plots `doc/burst_eye.png` and `doc/packet_eye.png`, from the last burst and packet runs (or `BURST_RUN`, `PACKET_RUN`) |
 
 ## Layout of the project
 
@@ -93,7 +94,7 @@ Other targets:
 |---|---|
 | `ip/` | one SPICE file a block (`bias`, `lna`, `mixer`, `ifchain`, `detector`) and the top level `subtank` |
 | `rtl/` | `subtank_ctrl`, its d_cosim wrapper and build script |
-| `bench/` | ngspice benches, the FBAR model, the shared fixtures, `bench/long/` for the eye benches and `bench/crossings/` for the corner crossings |
+| `bench/` | ngspice benches, the FBAR model, the shared fixtures, `bench/long/` for the long packet record and `bench/crossings/` for the corner crossings |
 | `subtank/` | the measurement module, the noise estimate and the record writer |
 | `flow/` | the control block through the OpenROAD flow on ihp-sg13g2 |
 | `signoff/` | the configuration, the locked limits and the open items |

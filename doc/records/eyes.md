@@ -1,25 +1,15 @@
 # Eye benches
 
-The eye benches run outside CI, from `bench/long/subtank.toml`, because each takes hours at its 3 ps step. Both start at the enable pin, send bits only after READY, and read DET_OUT minus DET_REF at each bit centre. Figures are from the schematic netlists of circuit revision 039d33c.
+## In CI
 
-## Burst
+burst (every corner, from the receive operating point) and wakeup (tt, from the enable pin with the control logic) run in `signoff run signoff/subtank.toml`, and their figures are in the README's results table. `make burst` runs burst at tt alone, prints eye_mv and draws `build/burst/burst_eye.png`.
 
-Command: `signoff sim bench/long/subtank.toml burst --corner tt,ss_cold,ff_hot` (what `make burst` runs), bits 101 at 1 Mbps and -50 dBm on channel 1 from 6.2 us.
+## Packet (outside CI)
 
-| Corner | eye_mv | Lowest one (mV) | Highest zero (mV) | Time points | CPU time |
-|---|---|---|---|---|---|
-| tt | 56.54 | 79.48 | 22.94 | 3,222,607 | about 2 h 15 min |
-| ss_cold | 33.78 | 38.58 | 4.81 | 3,227,599 | about 2 h 0 min |
-| ff_hot | 56.66 | 71.32 | 14.65 | 3,222,613 | about 2 h 15 min |
+`make packet` runs `signoff sim bench/long/subtank.toml packet --corner tt`: the whole receiver with its logic from the enable pin, bits 101 at 1 Mbps and -50 dBm on channel 1 after READY, a channel change at the pins, and bits 101 on channel 2 after READY returns. Its deck now follows the sequence of this revision (READY at 1.8 us, the change at 5.03 us, 8.71 us in all, about 2.9 M points at 3 ps).
 
-burst_eye (at least 10 mV) is met at every corner on the schematic. The three runs shared the machine with other simulations, so the CPU time per point (2.2 to 2.5 ms) is higher than on an idle core.
+The deck of this revision has not been run. The last recorded packet result is from the first cut (circuit revision 039d33c, READY at 6 us, a 13 us deck with the change at 9.2 us): eye_mv 56.54 mV at tt (lowest one 79.48 mV, highest zero 22.94 mV), 4,760,682 time points and about 3 h 15 min of CPU, from the schematic netlists. The packet was not rerun because its two hours of a core would have run beside the CI run that sets this revision's CI record.
 
-## Packet
+## From-enable burst of the first cut (replaced)
 
-Command: `signoff sim bench/long/subtank.toml packet --corner tt` (what `make packet` runs): bits 101 on channel 1 from 6.2 us, a channel change at the pins at 9.2 us, bits 101 on channel 2 from 10.4 us, after READY returns.
-
-| Corner | eye_mv | Lowest one (mV) | Highest zero (mV) | Time points | CPU time |
-|---|---|---|---|---|---|
-| tt | 56.54 | 79.48 | 22.94 | 4,760,682 | about 3 h 15 min |
-
-packet_eye (at least 10 mV at tt) is met on the schematic: the receiver takes bits on channel 1, changes channel under the control block, and takes bits on channel 2. The plot `doc/packet_eye.png` shows DET_OUT minus DET_REF over the run (`make plots PACKET_RUN=build/long_packet/spec/packet/tt`).
+The first cut's burst bench started at the enable pin and sent its bits after READY at 6 us, 8.8 us at 3 ps. Its results (circuit revision 039d33c, schematic, `signoff sim bench/long/subtank.toml burst`): eye_mv 56.54 / 33.78 / 56.66 mV at tt / ss_cold / ff_hot, about 3.2 M points and 2 hours of CPU a corner. It is replaced by the burst bench from the receive operating point, whose stimulus the locked row now states.
