@@ -37,7 +37,7 @@ xcdb SN SP cap_cmim w=58u l=58u
 * make it, and draw current only in fast mode.
 xinv fastb SERVO_FAST VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=.17p ad=.17p ps=1.7u pd=1.7u ; minimum size
 xrpu VDD fastb VSS rhigh w=0.5u l=170u b=0 ; about 0.5 MOhm, 2.4 uA while fast
-xfsp o2p fastb xfp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; on resistance well below the resistor
+xfsp o2p fastb xfp VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u ; minimum size; its few kOhm add to the resistor
 xfsn o2n fastb xfn VDD sg13_lv_pmos w=1u l=0.13u as=.34p ad=.34p ps=2.7u pd=2.7u
 xrfp xfp SP VSS rhigh w=0.5u l=3.6u b=0 ; about 12 kOhm; with the 33 kOhm second-stage loads it sets the fast-mode corner
 xrfn xfn SN VSS rhigh w=0.5u l=3.6u b=0

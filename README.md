@@ -4,6 +4,8 @@ Subtank is a two-channel 2.4 GHz on-off-keying receiver front end on IHP SG13G2,
 
 The RF blocks are biased for transconductance rather than current. The LNA input device and its cascode take their bias from a constant-gm loop of their own fingers in the bias block, and the mixer transconductor from a loop of its own fingers inside the mixer, each with an rppd resistor that matches the loads. A beta-multiplier reference biases the IF chain and the detector. After BIAS_EN a precharge pulse diode-connects both LNA loads for about 0.5 us, so their 29 pF gate capacitors reach their levels well before READY.
 
+The controller runs on the sensor chip's 20 MHz clock. Counted from the enable pin, BIAS_EN, RX_EN and the selected LNA_EN rise at 0.1 us, the DC servo runs in its fast mode from 0.3 to 1.2 us, and READY rises at 1.8 us (cycle 36). A channel change at the pins drops both LNA_EN for one cycle and READY for 21 cycles after the first edge that sees the new code.
+
 ```
             TANK1 (FBAR 2.41 GHz)                        LOP LON
                 |                                           |  |
@@ -19,36 +21,42 @@ clk rst_n enable channel[1:0] --> [subtank_ctrl] --> BIAS_EN LNA_EN1 LNA_EN2 RX_
 
 ## Results
 
-The rows below come from the schematic netlists (estimated wire loads, no layout) in the `signoff run signoff/subtank.toml` of one `.ci/run` on a clean clone of revision 5fc964d, which ended in SIGNOFF OPEN after 51 minutes. The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
+The rows below come from the schematic netlists (estimated wire loads, no layout) in the `signoff run signoff/subtank.toml` of one `.ci/run` on a clean clone of revision 3bdfd7d, which ended in SIGNOFF OPEN after 76 minutes. The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 50.90 | 48.82 | 52.44 | met |
-| gain_ch2 (dB) | at least 45 | 50.60 | 48.56 | 52.30 | met |
-| rejection_ch1 (dB) | at least 30 | 31.18 | 30.53 | 32.11 | met |
-| rejection_ch2 (dB) | at least 30 | 45.42 | 43.00 | 50.93 | met |
-| noise_figure (dB, estimate) | at most 25, tt | 14.60 | | | met |
+| gain_ch1 (dB) | at least 45 | 50.85 | 48.80 | 52.28 | met |
+| gain_ch2 (dB) | at least 45 | 50.54 | 48.53 | 52.14 | met |
+| rejection_ch1 (dB) | at least 30 | 31.04 | 30.44 | 31.95 | met |
+| rejection_ch2 (dB) | at least 30 | 45.41 | 43.01 | 51.40 | met |
+| noise_figure (dB, estimate) | at most 25, tt | 14.61 | | | met |
 | power (mW) | at most 0.6, tt | 0.298 | | | met |
 | if_offset (mV, 30 samples) | at most 2 | 0.82 worst | | | met on the schematic |
 | if_offset_open (mV, 30 samples) | stretch | 1.50 to 39.9 | | | reported |
-| servo_corner (kHz) | 200 to 1000 | 530.6 | 359.2 | 745.7 | met |
-| servo_stability (deg) | at least 60 | 71.2 | 74.7 | 69.0 | met |
-| startup (us) | at most 6 | 1.19 | 1.76 | 0.83 | met |
-| startup_mismatch (us, 10 samples) | at most 6 | 2.46 worst | | | met |
-| bias_start (us, every loop) | at most 2 | 0.35 | 0.47 | 0.34 | met |
-| tank_stability | at most 0.01 | 0.00028 | 0.00026 | 0.00039 | met |
-| load_damping (%) | at most 10 | 1.59 | 1.39 | 1.87 | met |
-| burst_eye, wakeup_eye (mV) | at least 10 | | | | benches not written yet |
+| servo_corner (kHz) | 200 to 1000 | 529.1 | 358.2 | 743.7 | met |
+| servo_stability (deg) | at least 60 | 80.5 | 82.0 | 80.3 | met |
+| startup (us) | at most 6 | 0.94 | 1.24 | 0.72 | met |
+| startup_mismatch (us, 10 samples) | at most 6 | 1.48 worst | | | met |
+| bias_start (us, every loop) | at most 2 | 0.37 | 0.55 | 0.34 | met |
+| tank_stability | at most 0.01 | 0.00023 | 0.00023 | 0.00030 | met |
+| load_damping (%) | at most 10 | 1.58 | 1.39 | 1.87 | met |
+| burst_eye (mV) | at least 10 | 63.68 | 42.76 | 80.23 | met |
+| wakeup_eye (mV) | at least 10, tt | 64.58 | | | met |
 | model_gain, sensitivity | | | | | model not built |
 | logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.094 | | | met |
+| flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.093 | | | met |
 | flow_routing | 0 | 0 | | | met |
 | channel_change_settle (ns, own row) | at most 500 | 28 | 391 | 30 | met |
 | lna_ready (us, own row) | at most 1.5 | 0.62 | 0.93 | 0.49 | met |
+| startup_ready (us, own row) | at most 1.8 | 0.94 | 1.24 | 0.72 | met |
+| startup_ready_mismatch (us, own row, 10 samples each) | at most 1.8 | 1.48 worst | 1.29 worst | | met |
+| channel_change_ready (us, own row) | at most 1.05 | 0 | 0 | 0 | met |
+
+The wakeup run raised READY 1.81 us after the enable pin. In the change bench neither DET_OUT less DET_REF (1 mV band) nor a load gate (10 mV band) leaves its band after the pin change at any corner, so its settling time is zero; the largest excursions are 0.17 mV and 5.7 mV, at ss_cold, and READY returned 1.13 us after the change. The startup rows read DET_OUT alone, as the locked row states. `doc/burst_eye.png` shows DET_OUT less DET_REF of the burst run at tt in that CI run.
 
 The load_damping figure is read at the load gate, which is the tank's DC level averaged by R_B C_B. The tank node itself first jumps by the step current over its mid-band conductance before the loop acts, by 28 to 53 mV for the bench's 2 uA step, and that jump is printed beside it. Channel 1 rejection holds the row at every corner but stays under 31 dB at ss_cold.
 
-Records for the design review, all from the schematic and outside CI, each written by its make target:
+Records for the design review, all from the schematic and outside CI, each written by its make target. They are from revision 5fc964d and were not rerun on this one, which biases MIXIN through 30 kOhm instead of 130 kOhm and gives the servo's fast mode a new path; the LNA and the bias block are unchanged:
 
 | Record | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -103,26 +111,29 @@ Other targets:
 
 ## Benches and CI time
 
-Every bench is a plain ngspice deck, or a short command where a figure needs several analyses. Signals enter through 50 ohm with real edges, the LO sits at VDD/2 for the operating point and switches from t = 0, and the tank benches use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step.
+Every bench is a plain ngspice deck, or a short command where a figure needs several analyses. Signals enter through 50 ohm with real edges, the LO sits at VDD/2 for the operating point and switches from t = 0, and the benches with RF through a tank use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step, which is never coarsened to save time. Their stimulus is cut instead:
 
-The per-point cost sets the bench plan. ngspice spends about 10 us on each evaluation of a PSP transistor here, and at the step the tanks need the receiver costs 1.7 ms a time point on an idle core without its logic (an rf_ch1 run at tt, 527,054 points in 898 s) and 2.6 ms with the machine loaded (`doc/records/cost.md`). With the logic, its d_cosim bridges and five kit buffers it cost 2.2 to 2.5 ms a point in the burst runs, which shared the machine (`doc/records/eyes.md`). The gain and rejection benches (two 1 us transients at 2 ps) therefore take about 30 minutes each, and CI runs all six of them in parallel.
+- burst runs the analog top from its receive operating point (bits from 0.7 us, 3.21 us in all) at every corner, and wakeup the whole circuit with its logic from the enable pin (bits after READY, 4.51 us in all) at tt alone, as the locked rows state. Both end 10 ns after their last bit centre.
+- The start-up and channel-change benches with the logic (startup, change) carry no RF and run at a 1 ns step; the LNA start-up and channel-change benches (lna_start, lna_change) read only low-passed DC levels and run at 100 ps, where their figures agree with a 20 ps run within 0.3 %.
+- The noise estimate takes the mixer's conversion gain from a transient of the mixer and IF chain alone, which needs no tank and runs at 5 ps.
+- The gain and eye transients use the KLU solver, which saves about a tenth of their time.
 
-The LNA start-up and channel-change benches (lna_start, lna_change) carry no RF and read only DC levels, so they run at a 20 ps step with the current and the tank level low-passed over 10 ns. bias_start runs the bias block with both LNAs and the mixer as its loads.
+The per-point cost sets the plan: the analog top costs 1.7 ms a time point on an idle core at the tanks' step (an rf_ch1 run at tt of the first cut, `doc/records/cost.md`), and about 2.3 ms when every core is busy (2.7 ms with the logic). Each deck reports its own CPU time at its end (`bench/cpu_time.sh`), and `make record-ci` writes the CI record `doc/records/ci.md` from the run folders of the last `.ci/run`.
 
-The first-cut eye benches are far longer. At 3 ps the from-enable burst bench (8.8 us) is 3.2 M points and the packet bench (13 us) about 4.8 M, which is about 2 and a little over 3 hours on one core, past the 120 minutes that CI may take. They run from their own configuration, `bench/long/subtank.toml`, through `make burst` and `make packet`, with the results in `doc/records/eyes.md`. The locked eye rows now ask for shorter runs (burst from the receive operating point, wakeup from enable at tt), whose benches are not written yet, so burst_eye and wakeup_eye stand in `signoff/pending`. The step is never coarsened to fit.
+`make signoff` starts every run at once (`-j 96`, for 84 runs), so that none waits for a slot. The wakeup run, the longest, raises its own scheduling priority (`bench/raise_priority.sh`, which needs root and otherwise leaves it as it is), so the many short runs beside it do not starve it; this moves when it ends, never what it computes.
 
-`make signoff` starts every run at once (`-j 40`), so that the 30-minute benches are not queued behind the many short ones. One whole `.ci/run` on a clean clone of revision 5fc964d, with nothing else running, took 51 minutes (3071 s): 3011 s for the spec check, 34 s for the three planted faults, and the rest for the build and the unit tests. Its longest runs, each sharing the 8 cores with all the others, were:
+One whole `.ci/run` on a clean clone of revision 3bdfd7d, beside a read-only copy of the shared documents, with an empty HOME and nothing else running, took 76 minutes (4585 s): 4543 s for the spec check, 18 s for the three planted faults, and the rest for the build and the unit tests. Its five costliest runs (`doc/records/ci.md`):
 
-| Run | Wall time (s) | Time points |
-|---|---|---|
-| rf_ch2 at ff_hot | 3010 | two transients of about 527,000 |
-| rf_ch1 at ff_hot | 3000 | the same |
-| rf_ch1 at ss_cold | 2825 | the same |
-| rf_ch2 at tt | 2823 | the same |
-| rf_ch2 at ss_cold | 2822 | the same |
+| Run | CPU (min) | Time points | Wall (min) |
+|---|---|---|---|
+| wakeup at tt | 73.4 | 1,651,665 | 75.7 |
+| burst at ff_hot | 47.2 | 1,159,227 | 75.5 |
+| burst at ss_cold | 44.1 | 1,159,227 | 72.0 |
+| burst at tt | 43.9 | 1,159,227 | 71.9 |
+| rf_ch1 at ff_hot | 40.9 | 1,054,108 | 69.2 |
 
-The wall times are read from the run folders. Only rf_ch1 at tt reports its own resources: its first transient had 527,054 points in 1644 s. The noise estimate took 1678 s, lna_loop 1500 s a corner, lna_change about 900 s and lna_start about 840 s. CPU time was not measured run by run.
+The 82 runs that report their CPU time used 564 minutes of it. With every core busy a point of the analog top cost about 2.3 ms (burst), and 2.7 ms with the logic (wakeup). The wakeup run held its raised priority and is the longest, as planned; the CI time is its own time plus the build and the faults.
 
 ## Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints. The main ones are the eye benches for the new eye rows, the Python model, the drawn IF chain, the planted layout and model faults, the LNA's gm spread over its 10 % aim, and channel 1 rejection at the crossing of slow transistors with best-case passives. The control sequence still raises READY at 6 us; moving it to 2 us rests on the lna_ready row, which now holds at every corner.
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the Python model with its rows and planted fault, the drawn IF chain with its layout fault, the LNA's gm spread over the 10 % aim of the design review, and channel 1 rejection at the crossing of slow transistors with best-case passives. The long packet's recorded result is from the first cut, and its deck of this revision has not been run (`doc/records/eyes.md`).

@@ -12,5 +12,5 @@ The loop's slewing time out of saturation is about x A / (Y_sat w), for an offse
 ## Fix
 
 - In fast mode the servo senses the second stage (o2p, o2n) through 12 kOhm and a PMOS switch, instead of OUTP through 80 kOhm. A third of the chain's gain and the second stage's wider swing are then in the loop, and the third stage's pole leaves it. The two resistors of the normal path are merged into one of about 1 MOhm.
-- servo bench (schematic): normal corner 529/358/744 kHz and margin 88.7/89.1/88.4 deg, as before; fast corner 4.0/3.0/4.9 MHz at a margin of 80.5/82.0/80.3 deg, where the first cut had 69 to 75 deg (tt/ss_cold/ff_hot).
+- `signoff sim signoff/subtank.toml servo --corner tt,ss_cold,ff_hot` (schematic): normal corner 529/358/744 kHz and margin 88.7/89.1/88.4 deg, as before; fast corner 4.0/3.0/4.9 MHz at a margin of 80.5/82.0/80.3 deg, where the CI run of revision 5fc964d had 69.0 to 74.7 deg in fast mode (tt/ss_cold/ff_hot).
 - The loop is proportional, so in fast mode the residual at OUTP is the third stage's gain times the residual at o2, about three times that of normal mode. DET_OUT then sits a few mV high until fast mode ends and relaxes with the normal corner (0.3 to 0.45 us). FastEnd is therefore no later than it must be: cycle 24, which leaves room after the precharge pulse.
