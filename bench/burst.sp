@@ -1,5 +1,5 @@
 * burst: receiver in its receive state from the operating point, bits 101 at 1 Mbps and -50 dBm on channel 1
-* The 3 ps step lowers the tank resonance by (2 pi f h)^2/12, 3.5 MHz at 2.41 GHz, which reads the eye
+* The 3 ps step lowers the tank resonance by (2 pi f h)^2/12, 0.41 MHz at 2.41 GHz, which reads the eye
 * low by about 1.3 dB of RF gain against a much finer step. The run ends 10 ns after the last bit centre.
 
 .include chain.inc

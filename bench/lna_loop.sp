@@ -15,7 +15,7 @@ XFBAR tank 0 fbar1
 * RF SOURCE AT REST
 RSRC rfin 0 50
 
-* The KLU solver saves about a tenth of the time of the 3 ps ring-down.
+* The KLU solver: about 9 % less time on a transient of the analog top, by the project's kit and tool notes.
 .option klu
 
 * MIXER AS THE NEXT STAGE

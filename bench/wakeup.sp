@@ -1,7 +1,7 @@
 * wakeup: whole circuit with its control logic from enable, LO from t = 0, bits 101 at 1 Mbps and -50 dBm on channel 2
 * The enable pin rises at 0.1 us and READY at 1.91 us. The bits start at 2.0 us, so their centres fall at 2.5,
 * 3.5 and 4.5 us, and the run ends 10 ns after the last one.
-* The 3 ps step lowers the tank resonance by (2 pi f h)^2/12, 3.6 MHz at 2.47 GHz, which reads the eye
+* The 3 ps step lowers the tank resonance by (2 pi f h)^2/12, 0.45 MHz at 2.47 GHz, which reads the eye
 * low by about 1.3 dB of RF gain against a much finer step.
 
 .include chain.inc

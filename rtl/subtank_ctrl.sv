@@ -14,8 +14,8 @@ module subtank_ctrl (
 );
 
   // Cycles are numbered from the first clock edge that samples the enable pin high.
-  // BIAS_EN rises at cycle 2 (0.1 us) and the reference has started 0.2 to 0.35 us
-  // later. The servo runs fast from cycle FastStart until FastEnd, which leaves room
+  // BIAS_EN rises at cycle 2 (0.1 us) and every bias loop has started within 0.55 us
+  // of it (bias_start bench). The servo runs fast from cycle FastStart until FastEnd, which leaves room
   // after the bias block's precharge pulse, the latest analog event of the start
   // (it ends about 1.1 us after the pin at ss_cold). READY waits for the slowest
   // settling of the start-up bench over corners and mismatch, with margin.

@@ -7,8 +7,8 @@ module tb_subtank_ctrl;
   localparam real Period = 50.0;  // 20 MHz
   localparam int  Seed   = 20240611;
   localparam int  RandomSteps = 4000;
-  // The sequence as the architecture's control-logic table gives it, counted in
-  // edges from the first edge that samples the enable pin high.
+  // The start-up sequence of this revision (review case R3.4), counted in edges
+  // from the first edge that samples the enable pin high.
   localparam int  FastStart  = 6;
   localparam int  FastEnd    = 24;
   localparam int  ReadyCycle = 36;

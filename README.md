@@ -4,7 +4,7 @@ Subtank is a two-channel 2.4 GHz on-off-keying receiver front end on IHP SG13G2,
 
 The RF blocks are biased for transconductance rather than current. The LNA input device and its cascode take their bias from a constant-gm loop of their own fingers in the bias block, and the mixer transconductor from a loop of its own fingers inside the mixer, each with an rppd resistor that matches the loads. A beta-multiplier reference biases the IF chain and the detector. After BIAS_EN a precharge pulse diode-connects both LNA loads for about 0.5 us, so their 29 pF gate capacitors reach their levels well before READY.
 
-The controller runs on the sensor chip's 20 MHz clock. Counted from the enable pin, BIAS_EN, RX_EN and the selected LNA_EN rise at 0.1 us, the DC servo runs in its fast mode from 0.3 to 1.2 us, and READY rises at 1.8 us (cycle 36). A channel change at the pins drops both LNA_EN for one cycle and READY for 21 cycles after the first edge that sees the new code.
+The controller runs on the sensor chip's 20 MHz clock. Counted from the enable pin, BIAS_EN, RX_EN and the selected LNA_EN rise at 0.1 us, the DC servo runs in its fast mode from 0.3 to 1.2 us, and READY rises at 1.8 us (cycle 36). A channel change at the pins drops both LNA_EN for one cycle, and READY returns 22 clock periods after the first edge that sees the new code, 1.1 to 1.15 us after the pins.
 
 ```
             TANK1 (FBAR 2.41 GHz)                        LOP LON
@@ -68,11 +68,11 @@ Records for the design review, all from the schematic and outside CI, each writt
 | | switch headroom (mV) | 166 | 259 | 66 |
 | `doc/records/tank.md` | capacitance on TANK (fF) | | 175.25 | 169.39 |
 
-The LNA's gm misses the 10 % aim of the design review, mostly through the rppd sheet spread itself (listed as gm-spread). The tank capacitance moves by 5.9 fF against its 10 fF budget. `doc/records/crossings.md` holds the shortest bench of each block at the four crossings of the corner ranges, where one case misses (listed as crossing-ss-best-passives). The step-halving record (`doc/records/step.md`) and the eye records (`doc/records/eyes.md`) are from the first cut and were not rerun on this revision.
+The LNA's gm misses the 10 % aim of the design review, mostly through the rppd sheet spread itself (listed as gm-spread). The tank capacitance moves by 5.9 fF against its 10 fF budget. `doc/records/crossings.md` holds the shortest bench of each block at the four crossings of the corner ranges, where one case misses (listed as crossing-ss-best-passives). The step-halving record (`doc/records/step.md`) and the packet result in the eye record (`doc/records/eyes.md`) are from the first cut and were not rerun on this revision. The CI record (`doc/records/ci.md`) is from the CI run of 3bdfd7d.
 
 ## Set-up and use
 
-Two commands do all the set-up (they install pytest and matplotlib if they are missing and build the control block for co-simulation):
+Two commands do all the set-up (they install NumPy, pytest and matplotlib if they are missing and build the control block for co-simulation):
 
 ```
 make burst    # the receiver in its receive state, typical corner: bits 101 at -50 dBm on channel 1; prints eye_mv, draws build/burst/burst_eye.png
@@ -116,7 +116,7 @@ Every bench is a plain ngspice deck, or a short command where a figure needs sev
 - burst runs the analog top from its receive operating point (bits from 0.7 us, 3.21 us in all) at every corner, and wakeup the whole circuit with its logic from the enable pin (bits after READY, 4.51 us in all) at tt alone, as the locked rows state. Both end 10 ns after their last bit centre.
 - The start-up and channel-change benches with the logic (startup, change) carry no RF and run at a 1 ns step; the LNA start-up and channel-change benches (lna_start, lna_change) read only low-passed DC levels and run at 100 ps, where their figures agree with a 20 ps run within 0.3 %.
 - The noise estimate takes the mixer's conversion gain from a transient of the mixer and IF chain alone, which needs no tank and runs at 5 ps.
-- The gain and eye transients use the KLU solver, which saves about a tenth of their time.
+- The gain, eye and ring-down transients use the KLU solver, which the kit and tool notes put at about 9 % less time on the analog top; its saving was not measured here.
 
 The per-point cost sets the plan: the analog top costs 1.7 ms a time point on an idle core at the tanks' step (an rf_ch1 run at tt of the first cut, `doc/records/cost.md`), and about 2.3 ms when every core is busy (2.7 ms with the logic). Each deck reports its own CPU time at its end (`bench/cpu_time.sh`), and `make record-ci` writes the CI record `doc/records/ci.md` from the run folders of the last `.ci/run`.
 
