@@ -5,7 +5,7 @@ CONFIG := signoff/subtank.toml
 # longest, wakeup, raises its own priority (bench/raise_priority.sh)
 JOBS ?= 96
 
-.PHONY: all setup rtl test logic packet burst plots plot-burst plot-packet matplotlib signoff sim records record-step record-tank record-crossings record-mixer record-bias record-ci clean
+.PHONY: all setup rtl layout layout-picture test logic packet burst plots plot-burst plot-packet matplotlib signoff sim records record-step record-tank record-crossings record-mixer record-bias record-ci clean
 LONG := bench/long/subtank.toml
 
 all: rtl
@@ -21,6 +21,26 @@ rtl: build/rtl/subtank_ctrl_cosim.vvp
 build/rtl/subtank_ctrl_cosim.vvp: rtl/subtank_ctrl.sv rtl/subtank_ctrl_cosim.sv rtl/build_cosim.sh
 	bash rtl/build_cosim.sh
 
+# LAYOUT
+# The IF chain is drawn from the kit's PCells by a script; KLayout's Python module comes with PYTHON_EXE
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/layout/ifchain.gds build/layout/ifchain_merged.spice
+
+build/layout/ifchain.gds: layout/ifchain.py
+	$(KLAYOUT_PYTHON) layout/ifchain.py $@
+
+# Magic's C-only extraction, matched against the schematic, with its parallel fingers merged for the
+# receiver's benches
+build/extracted/ifchain.spice: build/layout/ifchain.gds ip/ifchain.spice
+	$(SIGNOFF) extract signoff/ifchain.toml ifchain
+
+build/layout/ifchain_merged.spice: build/extracted/ifchain.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
+
+layout-picture: build/layout/ifchain.gds
+	$(KLAYOUT_PYTHON) layout/picture.py $< doc/ifchain_layout.png
+
 # TESTS
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
@@ -31,21 +51,25 @@ logic: setup
 # BENCHES
 # The burst eye from the receive operating point, about half an hour at tt: prints eye_mv and draws the eye
 BURST_RUN = build/burst/spec/burst/$(or $(CORNER),tt)
-burst: setup rtl
+burst: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) burst --corner $(or $(CORNER),tt) --out build/burst
 	@$(MAKE) --no-print-directory matplotlib
 	$(PYTHON) -m subtank.plots $(BURST_RUN) --bits $(BURST_BITS) --output build/burst/burst_eye.png \
 	  --title "burst bench, $(or $(CORNER),tt), schematic: channel 1 bits 101 at -50 dBm from 0.7 us"
 
 # The long packet takes about two hours at its 3 ps step, so it runs from its own configuration, outside CI
-packet: setup rtl
+packet: setup rtl layout
 	$(SIGNOFF) sim $(LONG) packet --corner tt
 
-sim: setup rtl
+sim: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),tt)
 
-signoff: setup rtl
-	$(SIGNOFF) run $(CONFIG) -j $(JOBS)
+# The drawn IF chain first (DRC, LVS, extraction and its own row, under a minute), then the receiver
+signoff: setup rtl layout
+	status=0; \
+	$(SIGNOFF) run signoff/ifchain.toml || status=$$?; \
+	$(SIGNOFF) run $(CONFIG) -j $(JOBS) || status=$$?; \
+	exit $$status
 
 # DATASHEET PLOTS
 # Drawn from the last make burst and make packet runs, or from BURST_RUN and PACKET_RUN
@@ -69,7 +93,7 @@ plot-packet: matplotlib
 # record-step also writes the cost per time point of its 2 ps run
 records: record-step record-tank
 
-record-step record-tank record-crossings record-mixer record-bias: record-%: setup rtl
+record-step record-tank record-crossings record-mixer record-bias: record-%: setup rtl layout
 	$(PYTHON) -m subtank.records $*
 
 # Reads the run folders and build/ci/run.txt that the last .ci/run left in this tree

@@ -1,11 +1,14 @@
 DC servo of the IF chain: closed-loop high-pass corner and loop phase margin
 
 * SUPPLY AND BIAS
+* Each loop has a bias cell of its own. Sharing VBN let the broken loop's test current reach the
+* closed loop through the tails of the drawn chain, whose parasitics are not symmetric.
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vrx RX_EN 0 {vdd}
 vfast SERVO_FAST 0 0
 xbias VDD VSS VDD VBN VG_LNA VCASC VREP PRE bias
+xbiasb VDD VSS VDD VBNB VG_LNAB VCASCB VREPB PREB bias
 
 * LO STATIC AT COMMON MODE
 vlop LOP 0 {vdd/2}
@@ -29,8 +32,8 @@ cdrc detrc 0 1p
 xmixb VDD VSS mixinb LOP LON VDD ldpb ldnb ifpb ifnb mixer
 ccpl3 mixinb 0 50f
 ccpl4 mixinb 0 50f
-xifb VDD VSS ifpb ifnb outpb outnb injpb injnb VBN RX_EN SERVO_FAST ifchain
-xdetb VDD VSS outpb outnb detob detrb VBN VSS detector
+xifb VDD VSS ifpb ifnb outpb outnb injpb injnb VBNB RX_EN SERVO_FAST ifchain
+xdetb VDD VSS outpb outnb detob detrb VBNB VSS detector
 cdob detob 0 1p
 cdrb detrb 0 1p
 lbp injpb ldpb 1e9

@@ -70,24 +70,51 @@ Records for the design review, all from the schematic and outside CI, each writt
 
 The LNA's gm misses the 10 % aim of the design review, mostly through the rppd sheet spread itself (listed as gm-spread). The tank capacitance moves by 5.9 fF against its 10 fF budget. `doc/records/crossings.md` holds the shortest bench of each block at the four crossings of the corner ranges, where one case misses (listed as crossing-ss-best-passives). The step-halving record (`doc/records/step.md`) and the packet result in the eye record (`doc/records/eyes.md`) are from the first cut and were not rerun on this revision. The CI record (`doc/records/ci.md`) is from the CI run of 3bdfd7d.
 
+## The drawn IF chain
+
+The IF chain with its servo is the drawn core of the receiver (`doc/ifchain_layout.png`, drawn by `make layout-picture` from the GDS). `layout/ifchain.py` places the kit's PCells one at a time and routes them with plain rectangles: every row sends its sources and drains up and its gates down on Metal2 to Metal3 tracks of its own, and one vertical Metal4 trunk joins each net across the rows. From left to right it holds:
+
+- the three input pairs in one row, each as two 5 um halves a side in common centroid (dummy A B B A dummy, the stages sharing their end dummies);
+- the tail and injection sinks in one row, as 4 um unit fingers side by side, with the injection pair and the fast-mode inverter;
+- the PMOS row: the common-mode mirror with its diode in the middle, the fast-mode switches and the hold switch, in one well;
+- the resistor bank: the stage loads as two segments each, interdigitated A B B A a stage with dummies at both ends, then the servo resistors and the pull-up folded by the PCell;
+- the servo capacitor as four 41 um MIM units in a two by two array, each node on two top plates and two bottom plates along the diagonals.
+
+The dummies are poly only and tied to VSS, so the extraction holds no device for them. Every port is labelled on Metal3 at the left edge.
+
+`signoff run signoff/ifchain.toml` checks the GDS with the kit's KLayout deck and matches Magic's extraction against `ip/ifchain.spice`, then simulates Magic's C-only extraction in `bench/ifchain_servo.sp`: the servo loop closed, between the bias cell, the mixer with its LO pins at common mode and the detector, as schematics. A run of it on the tree of this revision, before its CI run, gave:
+
+| Check or figure | Result |
+|---|---|
+| DRC (kit's KLayout deck) | no error |
+| LVS | match |
+| Area | 18,160 um2 |
+| Extracted wiring capacitance | 714 fF, in 297 capacitors |
+| servo_corner on the extraction (kHz, 200 to 1000) | 524.3 at tt, 355.4 at ss_cold, 734.9 at ff_hot |
+| Planted fault layout_pair_swap (second stage fed from swapped first-stage outputs) | caught by LVS |
+
+In the receiver's configuration every bench that holds the IF chain simulates the same extraction with its parallel fingers merged into multi-finger devices (`layout/merge_fingers.py`), which the kit's models take as they are. Magic extracts each finger as a transistor of its own, and the merged netlist cuts the cost of a tank bench's time point from about 14 to 24 % over the schematic to within the timing noise (design note on the extraction's cost). The merged netlist gave the same servo corner as Magic's in the same deck (524.9 against 524.3 kHz at tt).
+
 ## Set-up and use
 
-Two commands do all the set-up (they install NumPy, pytest and matplotlib if they are missing and build the control block for co-simulation):
+Two commands do all the set-up (they install NumPy, pytest and matplotlib if they are missing and build the control block for co-simulation; `make burst` also draws and extracts the IF chain):
 
 ```
 make burst    # the receiver in its receive state, typical corner: bits 101 at -50 dBm on channel 1; prints eye_mv, draws build/burst/burst_eye.png
 make test     # unit tests of the measurement and record modules, and the RTL benches
 ```
 
-`make burst` takes about half an hour on one core, because the FBAR tanks need a 3 ps step over its 3.21 us; `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`.
+`make burst` takes about half an hour on one core, because the FBAR tanks need a 3 ps step over its 3.21 us; `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
 
-`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. It now ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet.
+`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. The IF chain's configuration ends in SIGNOFF PASS; the receiver's ends in SIGNOFF OPEN, because the rows and parts in `signoff/pending` are not met or not built yet.
 
 Other targets:
 
 | Target | What it runs |
 |---|---|
 | `make sim BENCH=rf_ch1 CORNER=ss_cold` | one bench at one corner |
+| `make layout` | draws the IF chain (`build/layout/ifchain.gds`), extracts it and merges its parallel fingers (`build/layout/ifchain_merged.spice`) |
+| `make layout-picture` | the layout picture `doc/ifchain_layout.png`, from the GDS |
 | `make packet` | the whole receiver with its logic at tt: channel 1 bits, a channel change at the pins, channel 2 bits (about two hours on one core, outside CI) |
 | `make logic` | the RTL benches in Icarus |
 | `make record-step`, `make record-tank` | the design-review records in `doc/records/` (the step record also writes the cost per point) |
@@ -101,11 +128,12 @@ Other targets:
 | Path | Contents |
 |---|---|
 | `ip/` | one SPICE file a block (`bias`, `lna`, `mixer`, `ifchain`, `detector`) and the top level `subtank` |
+| `layout/` | the IF chain's layout script, the finger merge of its extraction, and the picture script |
 | `rtl/` | `subtank_ctrl`, its d_cosim wrapper and build script |
 | `bench/` | ngspice benches, the FBAR model, the shared fixtures, `bench/long/` for the long packet record and `bench/crossings/` for the corner crossings |
 | `subtank/` | the measurement module, the noise estimate and the record writer |
 | `flow/` | the control block through the OpenROAD flow on ihp-sg13g2 |
-| `signoff/` | the configuration, the locked limits and the open items |
+| `signoff/` | the receiver's configuration with the locked limits, the drawn IF chain's configuration, and the open items |
 | `tests/` | unit tests, RTL benches and planted faults |
 | `doc/` | design review, design notes and records |
 
@@ -136,4 +164,4 @@ The 82 runs that report their CPU time used 564 minutes of it. With every core b
 
 ## Open items
 
-Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the Python model with its rows and planted fault, the drawn IF chain with its layout fault, the LNA's gm spread over the 10 % aim of the design review, and channel 1 rejection at the crossing of slow transistors with best-case passives. The long packet's recorded result is from the first cut, and its deck of this revision has not been run (`doc/records/eyes.md`).
+Everything that is not met or not built is listed in `signoff/pending`, which CI prints: the Python model with its rows and planted fault, the LNA's gm spread over the 10 % aim of the design review, and channel 1 rejection at the crossing of slow transistors with best-case passives. The long packet's recorded result is from the first cut, and its deck of this revision has not been run (`doc/records/eyes.md`).
