@@ -55,7 +55,7 @@ burst: setup rtl layout
 	$(SIGNOFF) sim $(CONFIG) burst --corner $(or $(CORNER),tt) --out build/burst
 	@$(MAKE) --no-print-directory matplotlib
 	$(PYTHON) -m subtank.plots $(BURST_RUN) --bits $(BURST_BITS) --output build/burst/burst_eye.png \
-	  --title "burst bench, $(or $(CORNER),tt), schematic: channel 1 bits 101 at -50 dBm from 0.7 us"
+	  --title "burst bench, $(or $(CORNER),tt), extracted IF chain: channel 1 bits 101 at -50 dBm from 0.7 us"
 
 # The long packet takes about two hours at its 3 ps step, so it runs from its own configuration, outside CI
 packet: setup rtl layout
@@ -83,7 +83,7 @@ matplotlib: setup
 
 plot-burst: matplotlib
 	$(PYTHON) -m subtank.plots $(BURST_RUN) --bits $(BURST_BITS) --output doc/burst_eye.png \
-	  --title "burst bench, tt, schematic: channel 1 bits 101 at -50 dBm from 0.7 us"
+	  --title "burst bench, tt, extracted IF chain: channel 1 bits 101 at -50 dBm from 0.7 us"
 
 plot-packet: matplotlib
 	$(PYTHON) -m subtank.plots $(PACKET_RUN) --bits $(PACKET_BITS) --output doc/packet_eye.png \

@@ -2,11 +2,11 @@
 
 * BETA MULTIPLIER
 * Both NMOS run near weak inversion, so gm times an rppd load holds over corners.
-XMN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the unit sink, 5 uA
+XMN1 VBN VBN VSS VSS sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u $ the unit sink, 4.2 uA at tt as a diode; the sinks, at higher drain voltages, carry more
 XMN2 PG VBN NR VSS sg13_lv_nmos w=16u l=1u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u $ four units at half the current
-XRBM NR VSS VSS rppd w=1u l=222u b=0 $ 57k, sets 5 uA in XMN1 at tt
-XMPA PG PG VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.5 uA
-XMPB VBN PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 5 uA
+XRBM NR VSS VSS rppd w=1u l=222u b=0 $ 57k, sets 4.2 uA in XMN1 at tt
+XMPA PG PG VDD VDD sg13_lv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 2.1 uA at tt
+XMPB VBN PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4.2 uA at tt
 
 * LNA CONSTANT-GM LOOP
 * XLB and XLA are fingers of the LNA input device, each under a finger of its cascode, so they sit at the
@@ -32,7 +32,7 @@ XMDL VG_LNA ENBB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 * CASCODE GATE
 * Fed from the reference rather than from the LNA loop, so the loop's cascodes are biased before it starts.
 * VCASC is one cascode finger above an rppd drop, which puts the input device's drain near 0.18 V.
-XPC VCASC PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 5 uA
+XPC VCASC PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u $ 4.1 uA at tt
 XMC VCASC VCASC SC VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.27p ad=0.27p ps=2.28u pd=2.28u $ cascode finger as a diode
 XRX SC VSS VSS rppd w=1u l=230u b=0 $ 60k
 XCVC VCASC VSS cap_cmim w=14u l=14u $ 294f, absorbs the charge of a cascode gate at a channel change

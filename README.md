@@ -21,42 +21,44 @@ clk rst_n enable channel[1:0] --> [subtank_ctrl] --> BIAS_EN LNA_EN1 LNA_EN2 RX_
 
 ## Results
 
-The rows below come from the schematic netlists (estimated wire loads, no layout) in the `signoff run signoff/subtank.toml` of one `.ci/run` on a clean clone of revision 3bdfd7d, which ended in SIGNOFF OPEN after 76 minutes. The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
+The rows below come from the `signoff run signoff/subtank.toml` of one `.ci/run` on a clean clone of revision 07a585e, which ended in SIGNOFF OPEN after 67 minutes. Wherever a bench holds the IF chain (the column IF chain), the chain is its extracted layout: Magic's C-only extraction with its parallel fingers merged. Every other block is its schematic with estimated wire loads. The noise figure is an estimate, as the specification allows. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives).
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
-|---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 50.85 | 48.80 | 52.28 | met |
-| gain_ch2 (dB) | at least 45 | 50.54 | 48.53 | 52.14 | met |
-| rejection_ch1 (dB) | at least 30 | 31.04 | 30.44 | 31.95 | met |
-| rejection_ch2 (dB) | at least 30 | 45.41 | 43.01 | 51.40 | met |
-| noise_figure (dB, estimate) | at most 25, tt | 14.61 | | | met |
-| power (mW) | at most 0.6, tt | 0.298 | | | met |
-| if_offset (mV, 30 samples) | at most 2 | 0.82 worst | | | met on the schematic |
-| if_offset_open (mV, 30 samples) | stretch | 1.50 to 39.9 | | | reported |
-| servo_corner (kHz) | 200 to 1000 | 529.1 | 358.2 | 743.7 | met |
-| servo_stability (deg) | at least 60 | 80.5 | 82.0 | 80.3 | met |
-| startup (us) | at most 6 | 0.94 | 1.24 | 0.72 | met |
-| startup_mismatch (us, 10 samples) | at most 6 | 1.48 worst | | | met |
-| bias_start (us, every loop) | at most 2 | 0.37 | 0.55 | 0.34 | met |
-| tank_stability | at most 0.01 | 0.00023 | 0.00023 | 0.00030 | met |
-| load_damping (%) | at most 10 | 1.58 | 1.39 | 1.87 | met |
-| burst_eye (mV) | at least 10 | 63.68 | 42.76 | 80.23 | met |
-| wakeup_eye (mV) | at least 10, tt | 64.58 | | | met |
-| model_gain, sensitivity | | | | | model not built |
-| logic_bench, logic_reset | 0 | 0, 0 | | | met |
-| flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.093 | | | met |
-| flow_routing | 0 | 0 | | | met |
-| channel_change_settle (ns, own row) | at most 500 | 28 | 391 | 30 | met |
-| lna_ready (us, own row) | at most 1.5 | 0.62 | 0.93 | 0.49 | met |
-| startup_ready (us, own row) | at most 1.8 | 0.94 | 1.24 | 0.72 | met |
-| startup_ready_mismatch (us, own row, 10 samples each) | at most 1.8 | 1.48 worst | 1.29 worst | | met |
-| channel_change_ready (us, own row) | at most 1.05 | 0 | 0 | 0 | met |
+| Row | Limit | tt | ss_cold | ff_hot | IF chain | Status |
+|---|---|---|---|---|---|---|
+| gain_ch1 (dB) | at least 45 | 48.33 | 45.79 | 50.27 | extracted | met |
+| gain_ch2 (dB) | at least 45 | 48.02 | 45.54 | 50.12 | extracted | met |
+| rejection_ch1 (dB) | at least 30 | 31.63 | 30.43 | 32.56 | extracted | met |
+| rejection_ch2 (dB) | at least 30 | 45.49 | 42.91 | 56.47 | extracted | met |
+| noise_figure (dB, estimate) | at most 25, tt | 14.62 | | | extracted | met |
+| power (mW) | at most 0.6, tt | 0.298 | | | extracted | met |
+| if_offset (mV, 30 samples) | at most 2 | 1.14 worst | | | extracted | met |
+| if_offset_open (mV, 30 samples) | stretch | 0.43 to 41.6 | | | extracted | reported |
+| servo_corner (kHz) | 200 to 1000 | 524.9 | 355.7 | 735.7 | extracted | met |
+| servo_stability (deg) | at least 60 | 77.6 | 79.3 | 77.7 | extracted | met |
+| startup (us) | at most 6 | 0.94 | 1.24 | 0.72 | extracted | met |
+| startup_mismatch (us, 10 samples) | at most 6 | 1.64 worst | | | extracted | met |
+| bias_start (us, every loop) | at most 2 | 0.37 | 0.55 | 0.34 | not held | met |
+| tank_stability | at most 0.01 | 0.00023 | 0.00023 | 0.00030 | not held | met |
+| load_damping (%) | at most 10 | 1.58 | 1.39 | 1.87 | not held | met |
+| burst_eye (mV) | at least 10 | 53.42 | 34.20 | 70.71 | extracted | met |
+| wakeup_eye (mV) | at least 10, tt | 53.78 | | | extracted | met |
+| model_gain, sensitivity | | | | | | model not built |
+| logic_bench, logic_reset | 0 | 0, 0 | | | not held | met |
+| flow_setup, flow_hold (ns) | at least 0 | 36.141, 0.093 | | | not held | met |
+| flow_routing | 0 | 0 | | | not held | met |
+| channel_change_settle (ns, own row) | at most 500 | 28 | 391 | 30 | not held | met |
+| lna_ready (us, own row) | at most 1.5 | 0.62 | 0.93 | 0.49 | not held | met |
+| startup_ready (us, own row) | at most 1.8 | 0.94 | 1.24 | 0.72 | extracted | met |
+| startup_ready_mismatch (us, own row, 10 samples each) | at most 1.8 | 1.64 worst | 1.29 worst | | extracted | met |
+| channel_change_ready (us, own row) | at most 1.05 | 0 | 0.31 | 0 | extracted | met |
 
-The wakeup run raised READY 1.81 us after the enable pin. In the change bench neither DET_OUT less DET_REF (1 mV band) nor a load gate (10 mV band) leaves its band after the pin change at any corner, so its settling time is zero; the largest excursions are 0.17 mV and 5.7 mV, at ss_cold, and READY returned 1.13 us after the change. The startup rows read DET_OUT alone, as the locked row states. `doc/burst_eye.png` shows DET_OUT less DET_REF of the burst run at tt in that CI run.
+The drawn chain costs about 2.5 dB of gain against the schematic with its wire estimates (50.85, 48.80 and 52.28 dB for channel 1 in the CI run of revision 3bdfd7d), so channel 2 holds its row at ss_cold by 0.54 dB. Its stage outputs carry 29 to 48 fF of wiring where the schematic assumed 5 to 15 fF (design note on the IF chain's wire load).
+
+The wakeup run raised READY 1.81 us after the enable pin. In the change bench at ss_cold DET_OUT less DET_REF moved by up to 1.80 mV after the pin change and was back within its 1 mV band 0.31 us after it; at tt and ff_hot it stayed inside its band, and no load gate left its 10 mV band at any corner. READY returned 1.13 us after the change. The startup rows read DET_OUT alone, as the locked row states. `doc/burst_eye.png` shows DET_OUT less DET_REF of the burst run at tt in that CI run.
 
 The load_damping figure is read at the load gate, which is the tank's DC level averaged by R_B C_B. The tank node itself first jumps by the step current over its mid-band conductance before the loop acts, by 28 to 53 mV for the bench's 2 uA step, and that jump is printed beside it. Channel 1 rejection holds the row at every corner but stays under 31 dB at ss_cold.
 
-Records for the design review, all from the schematic and outside CI, each written by its make target. They are from revision 5fc964d and were not rerun on this one, which biases MIXIN through 30 kOhm instead of 130 kOhm and gives the servo's fast mode a new path; the LNA and the bias block are unchanged:
+Records for the design review, all from the schematic and outside CI, each written by its make target. They are from revision 5fc964d and were not rerun on this one, which biases MIXIN through 30 kOhm instead of 130 kOhm, gives the servo's fast mode a new path and simulates the drawn IF chain; the LNA and the bias block are unchanged:
 
 | Record | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -68,7 +70,7 @@ Records for the design review, all from the schematic and outside CI, each writt
 | | switch headroom (mV) | 166 | 259 | 66 |
 | `doc/records/tank.md` | capacitance on TANK (fF) | | 175.25 | 169.39 |
 
-The LNA's gm misses the 10 % aim of the design review, mostly through the rppd sheet spread itself (listed as gm-spread). The tank capacitance moves by 5.9 fF against its 10 fF budget. `doc/records/crossings.md` holds the shortest bench of each block at the four crossings of the corner ranges, where one case misses (listed as crossing-ss-best-passives). The step-halving record (`doc/records/step.md`) and the packet result in the eye record (`doc/records/eyes.md`) are from the first cut and were not rerun on this revision. The CI record (`doc/records/ci.md`) is from the CI run of 3bdfd7d.
+The LNA's gm misses the 10 % aim of the design review, mostly through the rppd sheet spread itself (listed as gm-spread). The tank capacitance moves by 5.9 fF against its 10 fF budget. `doc/records/crossings.md` holds the shortest bench of each block at the four crossings of the corner ranges, where one case misses (listed as crossing-ss-best-passives). The step-halving record (`doc/records/step.md`) and the packet result in the eye record (`doc/records/eyes.md`) are from the first cut and were not rerun on this revision. The CI record (`doc/records/ci.md`) is from the CI run of 07a585e.
 
 ## The drawn IF chain
 
@@ -82,7 +84,7 @@ The IF chain with its servo is the drawn core of the receiver (`doc/ifchain_layo
 
 The dummies are poly only and tied to VSS, so the extraction holds no device for them. Every port is labelled on Metal3 at the left edge.
 
-`signoff run signoff/ifchain.toml` checks the GDS with the kit's KLayout deck and matches Magic's extraction against `ip/ifchain.spice`, then simulates Magic's C-only extraction in `bench/ifchain_servo.sp`: the servo loop closed, between the bias cell, the mixer with its LO pins at common mode and the detector, as schematics. A run of it on the tree of this revision, before its CI run, gave:
+`signoff run signoff/ifchain.toml` checks the GDS with the kit's KLayout deck and matches Magic's extraction against `ip/ifchain.spice`, then simulates Magic's C-only extraction in `bench/ifchain_servo.sp`: the servo loop closed, between the bias cell, the mixer with its LO pins at common mode and the detector, as schematics. The `.ci/run` of revision 07a585e gave:
 
 | Check or figure | Result |
 |---|---|
@@ -92,6 +94,8 @@ The dummies are poly only and tied to VSS, so the extraction holds no device for
 | Extracted wiring capacitance | 714 fF, in 297 capacitors |
 | servo_corner on the extraction (kHz, 200 to 1000) | 524.3 at tt, 355.4 at ss_cold, 734.9 at ff_hot |
 | Planted fault layout_pair_swap (second stage fed from swapped first-stage outputs) | caught by LVS |
+
+The servo rows hold the LO pins at common mode, where the mixer's tail carries 12.5 uA at tt and each switch half of it. With both LO pins high the tail carries 24.5 uA, and each switch 12.3 uA, its average under a running LO; copies of the same deck rerun that way by hand gave 404.3, 292.9 and 530.6 kHz at tt, ss_cold and ff_hot, still inside the row.
 
 In the receiver's configuration every bench that holds the IF chain simulates the same extraction with its parallel fingers merged into multi-finger devices (`layout/merge_fingers.py`), which the kit's models take as they are. Magic extracts each finger as a transistor of its own, and the merged netlist cuts the cost of a tank bench's time point from about 14 to 24 % over the schematic to within the timing noise (design note on the extraction's cost). The merged netlist gave the same servo corner as Magic's in the same deck (524.9 against 524.3 kHz at tt).
 
@@ -150,17 +154,17 @@ The per-point cost sets the plan: the analog top costs 1.7 ms a time point on an
 
 `make signoff` starts every run at once (`-j 96`, for 84 runs), so that none waits for a slot. The wakeup run, the longest, raises its own scheduling priority (`bench/raise_priority.sh`, which needs root and otherwise leaves it as it is), so the many short runs beside it do not starve it; this moves when it ends, never what it computes.
 
-One whole `.ci/run` on a clean clone of revision 3bdfd7d, beside a read-only copy of the shared documents, with an empty HOME and nothing else running, took 76 minutes (4585 s): 4543 s for the spec check, 18 s for the three planted faults, and the rest for the build and the unit tests. Its five costliest runs (`doc/records/ci.md`):
+One whole `.ci/run` on a clean clone of revision 07a585e, beside a read-only copy of the shared documents, with an empty HOME and nothing else running, took 67 minutes (4001 s): about 20 s for the IF chain's configuration (DRC, LVS, extraction, its row and its layout fault), 3930 s for the receiver's spec check, 25 s for its three planted faults, and the rest for the build, the layout and the unit tests. Its five costliest runs (`doc/records/ci.md`):
 
 | Run | CPU (min) | Time points | Wall (min) |
 |---|---|---|---|
-| wakeup at tt | 73.4 | 1,651,665 | 75.7 |
-| burst at ff_hot | 47.2 | 1,159,227 | 75.5 |
-| burst at ss_cold | 44.1 | 1,159,227 | 72.0 |
-| burst at tt | 43.9 | 1,159,227 | 71.9 |
-| rf_ch1 at ff_hot | 40.9 | 1,054,108 | 69.2 |
+| wakeup at tt | 63.5 | 1,651,671 | 65.4 |
+| burst at ss_cold | 41.1 | 1,159,227 | 63.8 |
+| burst at tt | 40.3 | 1,159,227 | 62.7 |
+| burst at ff_hot | 39.4 | 1,159,227 | 61.5 |
+| rf_ch1 at tt | 36.0 | 1,054,108 | 58.9 |
 
-The 82 runs that report their CPU time used 564 minutes of it. With every core busy a point of the analog top cost about 2.3 ms (burst), and 2.7 ms with the logic (wakeup). The wakeup run held its raised priority and is the longest, as planned; the CI time is its own time plus the build and the faults.
+The 82 runs that report their CPU time used 485 minutes of it. With every core busy a point of the analog top cost about 2.1 ms (burst), and 2.3 ms with the logic (wakeup). The wakeup run held its raised priority and is the longest, as planned; the CI time is its own time plus the build and the faults. The CI run of revision 3bdfd7d, with the IF chain as a schematic, took 76 minutes and 564 CPU minutes for the same runs. The extracted chain adds a few per cent to a time point (design note on the extraction's cost), and nothing else in the bench set changed its cost, so we know of no cause for the difference in the project; timings on this machine moved by about 10 % from round to round in that note.
 
 ## Open items
 
