@@ -100,7 +100,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R3.4
      - READY came at 6 us and SERVO_FAST at 2.0 to 3.6 us, while the chain had settled at 1.2 to 2.3 us.
      - major
-     - SERVO_FAST runs from cycle 6 to cycle 24 (0.3 to 1.2 us after the enable pin) and READY rises at cycle 36 (1.8 us), 20 % over the slowest settling that the startup bench gave over the three corners and ten mismatch samples each at tt and ss_cold (1.48 us with the schematic IF chain; 1.64 us, 10 % under READY, once the chain was drawn and extracted). On the way three start-up faults were mended: the servo's fast mode now senses the second IF stage, so it slews out of a saturated chain several times faster; four switched sinks on each detector output speed its descent while PRE is high; and MIXIN is biased through 30 kOhm instead of 130 kOhm, so the tank step at the end of PRE no longer moves the mixer's offset for half a microsecond (design notes on the servo's fast-mode slew, the detector's descent and the precharge kick).
+     - SERVO_FAST runs from cycle 6 to cycle 24 (0.3 to 1.2 us after the enable pin) and READY rises at cycle 36 (1.8 us), 20 % over the slowest settling (1.48 us) that the startup bench gave over the three corners and ten mismatch samples each at tt and ss_cold with the schematic IF chain. With the chain drawn and extracted the slowest is 1.64 us, 10 % under READY. On the way three start-up faults were mended: the servo's fast mode now senses the second IF stage, so it slews out of a saturated chain several times faster; four switched sinks on each detector output speed its descent while PRE is high; and MIXIN is biased through 30 kOhm instead of 130 kOhm, so the tank step at the end of PRE no longer moves the mixer's offset for half a microsecond (design notes on the servo's fast-mode slew, the detector's descent and the precharge kick).
      - own rows startup_ready (every corner) and startup_ready_mismatch (ten samples at tt and at ss_cold), both at most 1.8 us; lna_ready stays at most 1.5 us
    * - R3.5
      - The from-enable eye benches took 2 to 3 hours a corner at their 3 ps step, past CI's limit.

@@ -2,13 +2,13 @@
 
 * STAGE 1
 * Each input device is two 5 um halves, drawn in common centroid.
-xm1pa o1n INP t1 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; weak inversion at 7.5 uA, gm/Id about 24
+xm1pa o1n INP t1 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u ; weak inversion at 7.9 uA a side (two halves) at tt, gm/Id about 24
 xm1pb o1n INP t1 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm1na o1p INN t1 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xm1nb o1p INN t1 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 xr1p VDD o1p VSS rppd w=1u l=127u b=0 ; about 33 kOhm, 12.8 dB a stage
 xr1n VDD o1n VSS rppd w=1u l=127u b=0
-xt1 t1 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15 uA
+xt1 t1 VBN VSS VSS sg13_lv_nmos w=12u l=1u ng=3 as=2.72p ad=2.04p ps=16.1u pd=10.7u ; three unit sinks, 15.8 uA at tt
 
 * STAGE 2
 xm2pa o2n o1p t2 VSS sg13_lv_nmos w=5u l=0.3u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
@@ -62,8 +62,8 @@ xts ts VBN VSS VSS sg13_lv_nmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.4u pd=8.6
 * COMMON-MODE RETURN
 * A third unit sink sets a PMOS mirror that returns half the tail into each injection node, so only the
 * correction current flows in the mixer loads and their drop leaves the switches saturated.
-xtr pr VBN VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit sink, 5 uA
-xprd pr pr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; low saturation voltage below the loads
+xtr pr VBN VSS VSS sg13_lv_nmos w=4u l=1u as=1.36p ad=1.36p ps=8.68u pd=8.68u ; one unit sink, 5.4 uA at tt
+xprd pr pr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u ; low saturation voltage below the loads; one finger, as drawn
 xprp INJP pr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 xprn INJN pr VDD VDD sg13_lv_pmos w=8u l=1u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 

@@ -10,7 +10,7 @@ The schematic's wire estimates were 5 fF on each inner stage output and 15 fF on
 
 ## Where the wire is
 
-Each stage output runs on its own Metal3 track from the input-pair row to the trunk zone, down a Metal4 trunk to the resistor bank's channel and along it to its load segments, and a second track carries it to the next stage's gates. The load resistors stand about 40 to 60 um from their pairs, and every trunk crosses the tracks of the other nets in the trunk zone.
+Each stage output runs on its own Metal3 track from the input-pair row to the trunk zone, down a Metal4 trunk to the resistor bank's channel and along it to its load segments, and a second track carries it to the next stage's gates. The load resistors stand 41 to 53 um to the right of their pairs (placements in the GDS), and every trunk crosses the tracks of the other nets in the trunk zone.
 
 ## Status
 
