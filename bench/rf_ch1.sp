@@ -43,7 +43,9 @@ let power_mw = supply_w*1e3
 print power_mw
 let pin = v(rfin)
 let ifd = v(xdut.ifop)-v(xdut.ifon)
-wrdata rf_sel.txt pin ifd
+if $tone_balanced = 1
+  wrdata rf_sel.txt pin ifd
+end
 
 * TONE AT THE OTHER CHANNEL
 let tone = 2.47e9
@@ -51,7 +53,9 @@ source bench/tone_start.ngs
 tran 2p 0.7u 0.39u $&maxstep
 let pin = v(rfin)
 let ifd = v(xdut.ifop)-v(xdut.ifon)
-wrdata rf_oth.txt pin ifd
+if $tone_balanced = 1
+  wrdata rf_oth.txt pin ifd
+end
 
 * COST, for the CI record
 rusage all
