@@ -27,7 +27,6 @@ rfast fast_src servo_fast 1k
 .csparam maxstep={maxstep}
 .option method=trap klu
 .control
-save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
 set resonator = xfbar1
 set wr_singlescale
 set wr_vecnames
@@ -35,6 +34,7 @@ set wr_vecnames
 * TONE AT THE SELECTED CHANNEL
 let tone = 2.41e9
 source bench/tone_start.ngs
+save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
 tran 2p 0.7u 0.39u $&maxstep
 rusage all
 let supply = -i(vvdd)*v(vdd)
@@ -50,6 +50,7 @@ end
 * TONE AT THE OTHER CHANNEL
 let tone = 2.47e9
 source bench/tone_start.ngs
+save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
 tran 2p 0.7u 0.39u $&maxstep
 let pin = v(rfin)
 let ifd = v(xdut.ifop)-v(xdut.ifon)

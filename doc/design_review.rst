@@ -16,7 +16,7 @@ The plan was read against the specification before any circuit was drawn, and th
      - At a 15 ps trapezoidal step the 2.41 GHz tank moves down by about 10 MHz, eight half bandwidths, so gain reads about 18 dB low and channel 1 rejection about 13 dB low.
      - blocking
      - Trapezoidal integration only. The maximum step is 2 ps for gain and rejection and 3 ps for the eye benches, with the error stated in each deck.
-     - ``make record-step`` (rf_ch1 at 2 ps against 1 ps, tt, within 0.2 dB)
+     - ``make record-step`` (rf_ch1 at 2 ps against 1 ps, tt, aim 0.2 dB). With the resonator started in its steady state the 2 ps run reads the gain 0.283 dB and the rejection 0.349 dB low, so the aim is open in ``signoff/pending`` (design note on the step halving).
    * - 2
      - At a correct step a 1 us transient is 0.5 M points and the packet about 4.3 M, which can take longer than CI allows.
      - blocking

@@ -362,6 +362,7 @@ def top_gain(channel, folder):
     tone_start = f"""let tone = {signal}
 set resonator = {resonator}
 source {ROOT / 'bench' / 'tone_start.ngs'}
+save v(rfin) v(xdut.ifop) v(xdut.ifon)
 tran 2p {GAIN_END} {GAIN_SAVE} $&maxstep"""
     body = receiver(TANK_LO + "\n.param lo_swell=100n", channel, fast=FAST_MODE) + f"""vrf rfsrc 0 dc 0 ac 1 sin(0 100u {signal} 0 0)
 .param maxstep=2p

@@ -72,7 +72,7 @@ def record_cost(figures, command):
         raise RecordError(f"{log} has no resource report")
     count, time = int(points[1]), float(seconds[1])
     write("cost", "Cost per time point", [
-        f"Command: `{command}` (schematic netlists, tt). The first transient of the deck, 0.7 us at a 2 ps maximum step, was timed by ngspice's `rusage`.",
+        f"Command: `{command}` (schematic with the extracted IF chain, tt). The first transient of the deck, 0.7 us at a 2 ps maximum step, was timed by ngspice's `rusage`.",
         "",
         "| Time points | Newton iterations | Analysis time (s) | Per point (ms) |",
         "|---|---|---|---|",
@@ -93,7 +93,7 @@ def record_step():
             for name in ("gain_db", "gain_other_db", "rejection_db") if name in coarse and name in fine]
     verdict = abs(coarse["gain_db"] - fine["gain_db"]) <= 0.2
     write("step", "Step halving on rf_ch1", [
-        f"Command: `{command}` (schematic netlists, tt).",
+        f"Command: `{command}` (schematic with the extracted IF chain, tt).",
         "",
         "| Figure | 2 ps | 1 ps | Difference |",
         "|---|---|---|---|",

@@ -17,6 +17,8 @@ So the old deck read the selected gain low by 0.1 to 0.2 dB and the rejection lo
 - SERVO_FAST is high for the first 0.2 us instead of 0.3 us, and the window is 0.4 to 0.7 us. Each transient is 0.7 us instead of 1 us. The power row averages the same window.
 - The conversion transient of the mixer and IF chain (no tank, PWL LO) takes the same fast mode and window.
 
+The .ac that gives the state runs at the deck's operating point, where the LO pins sit at their common level and each switch carries half the mixer tail. `bench/tone_start.ngs` first takes that operating point, prints the IF chain's differential DC at the detector input and fails above 10 mV, as the model's .ac and .noise runs do, and the rf decks write a tone's data only when it passes (the model's transient of the analog top fails on the error line). In runs by hand at ss_cold (rf_ch1) and ff_hot (model) it read under 1 nV on the schematic with the extracted IF chain, which carries no mismatch in these benches.
+
 ## Evidence
 
 Copies of the ss_cold run folders of rf_ch1 and rf_ch2 from that CI run, with the changes above, were run by hand for 0.8 us with every point saved, and the same runs with no tone gave the tone-independent part alone. The 30 MHz content at the detector input with no tone, in 300 ns windows:
@@ -43,3 +45,7 @@ The conversion transient at ss_cold (`subtank.model` conversion deck from the sa
 Each gain bench runs 1.4 us of its 2 ps step instead of 2 us (0.70 M points instead of 1.0 M), and the model's transient 0.7 us instead of 1 us.
 
 The committed decks, run with `signoff sim signoff/subtank.toml rf_ch1 --corner ss_cold` (and rf_ch2, model) on the schematic with the extracted IF chain, give gain_ch1 46.044 dB, rejection_ch1 30.907 dB, gain_ch2 45.708 dB, rejection_ch2 45.313 dB and power 0.2031 mW, against 45.876, 30.520, 45.619, 42.898 dB and 0.2031 mW from the old decks in the CI run of revision 50d2b37. The model bench there gives a transistor gain of 46.044 dB, a model gain of 46.208 dB and model_gain 0.164 dB (0.34 dB before). Its top transient took 1280 s of CPU and its conversion transient 296 s, with three runs sharing the machine.
+
+## Model gain at ff_hot
+
+In the CI run of revision 8b1e872, model_gain rose at ff_hot from 0.42 dB to 0.69 dB while it fell at tt and ss_cold. `signoff sim signoff/subtank.toml model --corner ff_hot` on revision 903e396 gives a model gain of 49.922 dB and a transistor gain of 50.609 dB (0.687 dB). In the CI run of revision 50d2b37 the model gain was 49.95 dB and the transistor gain of the old deck 50.37 dB. The model moved by 0.03 dB and the transistor gain by 0.24 dB, which is the old deck's low reading. At ff_hot the model lies below the transistors, so reading them right widens the gap, and at tt and ss_cold it lies above them, so the gap narrows.

@@ -1,13 +1,13 @@
 # Step halving on rf_ch1
 
-Written by `make record-step` on 2026-12-20. Generated file: rerun the target to renew it.
+Written by `make record-step` on 2026-12-22. Generated file: rerun the target to renew it.
 
 Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out build/records/step` (schematic netlists, tt).
 
 | Figure | 2 ps | 1 ps | Difference |
 |---|---|---|---|
-| gain_db | 50.636 | 50.522 | +0.114 |
-| gain_other_db | 18.668 | 18.885 | -0.217 |
-| rejection_db | 31.968 | 31.637 | +0.331 |
+| gain_db | 48.542 | 48.825 | -0.283 |
+| gain_other_db | 18.230 | 18.164 | +0.066 |
+| rejection_db | 30.312 | 30.661 | -0.349 |
 
-The gains agree within 0.2 dB: yes.
+The gains agree within 0.2 dB: no.
