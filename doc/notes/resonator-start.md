@@ -40,6 +40,19 @@ Without the LO swell the other tone with channel 2 selected still read 193.7 uV 
 
 The conversion transient at ss_cold (`subtank.model` conversion deck from the same CI run, by hand) read 39.049 dB in the 0.4 to 0.7 us window with the fast mode ending at 0.2 us, 39.054 dB from 0.5 us and 39.082 dB from 0.7 us, against 39.081 dB from the old deck.
 
+## Settled reference
+
+Copies of the committed rf_ch1 and rf_ch2 decks at ss_cold (revision 903e396, run folders of `signoff sim`), stretched by hand to 2 us a tone with the same start, give the figures in 300 ns windows below. The 0.4 us window is the one that the rows use, and the window from 1.7 us stands for a fully settled run. The other tone of rf_ch2 was not kept: that run was stopped for want of memory (design note on the save list of the gain decks).
+
+| Figure at ss_cold (dB) | From 0.4 us | 0.7 us | 1.0 us | 1.7 us |
+|---|---|---|---|---|
+| Selected gain, channel 1 | 46.044 | 46.066 | 46.070 | 46.069 |
+| Other tone, channel 1 selected | 15.138 | 15.003 | 15.032 | 15.079 |
+| Rejection, channel 1 | 30.907 | 31.064 | 31.038 | 30.990 |
+| Selected gain, channel 2 | 45.708 | 45.735 | 45.740 | 45.742 |
+
+The 0.7 us deck reads the gains 0.03 dB and the rejection of channel 1 0.08 dB below the settled run, so the rows are read low, never in their favour. The differential DC in the window falls from about -0.2 mV (channel 1) and -1.0 mV (channel 2) at 0.4 us to under 0.05 mV at 1.7 us, as the servo's slow mode finishes.
+
 ## Cost
 
 Each gain bench runs 1.4 us of its 2 ps step instead of 2 us (0.70 M points instead of 1.0 M), and the model's transient 0.7 us instead of 1 us.

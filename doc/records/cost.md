@@ -2,11 +2,11 @@
 
 Written by `make record-step` on 2026-12-22. Generated file: rerun the target to renew it.
 
-Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out build/records/step` (schematic netlists, tt). The first transient of the deck, 0.7 us at a 2 ps maximum step, was timed by ngspice's `rusage`.
+Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out build/records/step` (schematic with the extracted IF chain, tt). The first transient of the deck, 0.7 us at a 2 ps maximum step, was timed by ngspice's `rusage`.
 
 | Time points | Newton iterations | Analysis time (s) | Per point (ms) |
 |---|---|---|---|
-| 350019 | 898139 | 500.1 | 1.429 |
+| 350019 | 898139 | 589.0 | 1.683 |
 
 Gain in that run: 48.54 dB.
-Load average of the machine when the record was written: 13.6 on 8 cores; other runs sharing the cores lengthen the time per point.
+Load average of the machine when the record was written: 2.0 on 8 cores; other runs sharing the cores lengthen the time per point.

@@ -2,7 +2,7 @@
 
 Written by `make record-step` on 2026-12-22. Generated file: rerun the target to renew it.
 
-Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out build/records/step` (schematic netlists, tt).
+Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out build/records/step` (schematic with the extracted IF chain, tt).
 
 | Figure | 2 ps | 1 ps | Difference |
 |---|---|---|---|
