@@ -25,11 +25,11 @@ The table is written by `make datasheet` from the run folders of the last `make 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 48.41 | 45.88 | 50.37 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 48.1 | 45.62 | 50.21 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 31.68 | 30.52 | 32.63 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 45.5 | 42.9 | 56.18 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.64 |  |  | schematic with the extracted IF chain |
+| gain_ch1 (dB) | at least 45 | 48.54 | 46.04 | 50.61 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 48.17 | 45.71 | 50.45 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 30.31 | 30.91 | 30.96 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 44.54 | 45.31 | 45.09 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 18.65 |  |  | schematic with the extracted IF chain |
 | power (mW) | at most 0.6 | 0.2976 |  |  | schematic with the extracted IF chain |
 | if_offset (mV) | at most 2 | 1.141 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
 | if_offset_open (mV) | none, stretch | 0.4269 to 41.58 (30 samples) |  |  | schematic with the extracted IF chain |
@@ -37,13 +37,13 @@ The table is written by `make datasheet` from the run folders of the last `make 
 | servo_stability (deg) | at least 60 | 77.58 | 79.26 | 77.72 | schematic with the extracted IF chain |
 | startup (us) | at most 6 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
 | startup_mismatch (us) | at most 6 | 1.64 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.3658 | 0.5464 | 0.3436 | schematic |
+| bias_start (us) | at most 2 | 0.366 | 0.5462 | 0.344 | schematic |
 | tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
 | load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
 | burst_eye (mV) | at least 10 | 53.37 | 34.13 | 70.24 | schematic with the extracted IF chain |
 | wakeup_eye (mV) | at least 10 | 53.81 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.4229 | 0.3426 | 0.4177 | model |
-| sensitivity (dBm) | at most -60, stretch | -70.41 | -68.78 | -70.7 | model |
+| model_gain (dB) | at most 1.5 | 0.2736 | 0.1638 | 0.687 | model |
+| sensitivity (dBm) | at most -60, stretch | -70.4 | -68.77 | -70.68 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
@@ -53,10 +53,10 @@ The table is written by `make datasheet` from the run folders of the last `make 
 | lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
 | startup_ready (us) | at most 1.8 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
 | startup_ready_mismatch (us) | at most 1.8 | 1.64 (worst of 10 samples) | 1.367 (worst of 10 samples) |  | schematic with the extracted IF chain |
-| channel_change_ready (us) | at most 1.05 | 0 | 0.3077 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 48.84 | 46.22 | 49.95 | model |
+| channel_change_ready (us) | at most 1.05 | 0 | 0.3076 | 0 | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 48.82 | 46.21 | 49.92 | model |
 
-From the `.ci/run` of revision 50d2b37 on 2026-12-22, which took 116 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision 3572b3a on 2026-12-22, which took 51 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 <!-- results: end -->
 
@@ -69,9 +69,9 @@ make burst    # the receiver in its receive state, typical corner: bits 101 at -
 make test     # unit tests of the measurement, model, record and datasheet modules, and the RTL benches
 ```
 
-`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision 50d2b37 the run at tt used 57 minutes of CPU with every core busy, and on a nearly idle core a time point of the analog top costs about 2.45 ms, so the run takes about three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
+`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision 3572b3a the run at tt used 26 minutes of CPU with every core busy. A time point of the analog top cost 1.4 to 1.7 ms on that machine with a few runs beside it (cost record) and about 2.45 ms on the machine of earlier runs, so the run takes half an hour to three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
 
-`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. The IF chain's configuration ends in SIGNOFF PASS. The receiver's ended in SIGNOFF PASS in the CI run of revision 50d2b37, with its 28 rows met and its four planted faults caught. A release run, `signoff run signoff/subtank.toml --release`, was not run to its end, so its verdict is not known: it repeats the whole spec check, which took 109 minutes of that CI run, and an earlier attempt was stopped after one minute, past its lock check. A release cannot pass while `signoff/pending` holds its two aims.
+`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. Both configurations ended in SIGNOFF PASS in the CI run of revision 3572b3a, the receiver's with its 28 rows met and its four planted faults caught, and the IF chain's with its layout fault caught. The release runs were tried on revision 903e396, which differs from 3572b3a in the gain decks' save list and in documents only: `signoff run signoff/ifchain.toml --release` and `signoff run signoff/subtank.toml --release` both ended in SIGNOFF PASS, the receiver's after 61 minutes with three runs by hand sharing the machine. The release bars judge the configuration's rows and faults. The design-review aims in `signoff/pending` are the project's own items, which no release run judges, and they stay open.
 
 Other targets:
 
@@ -104,4 +104,6 @@ Other targets:
 
 ## Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints: the LNA's gm spread over the 10 % aim of the design review, and channel 1 rejection at the crossing of slow transistors with best-case passives. The CI record (`doc/records/ci.md`) gives the wall time of the last CI run and its five longest benches. That run passed in 116 minutes, against a budget of 90 minutes. Its spec check took 109 minutes, and the burst runs ended 74 to 93 s before their 110-minute time-out: on this machine a time point of the analog top cost about 3.2 ms of CPU with every core busy and 2.45 ms on a nearly idle core, against the 1.7 ms on which the budget was planned (design note on the CI run of the model).
+Everything that is not met is listed in `signoff/pending`, which CI prints: the LNA's gm spread over the 10 % aim of the design review, channel 1 rejection at the crossing of slow transistors with best-case passives, and the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.28 and 0.35 dB lower at 2 ps than at 1 ps (design note on the step halving). The CI record (`doc/records/ci.md`) gives the wall time of the last CI run and its five longest benches. That run passed in 51 minutes, within the budget of 90 minutes, and its runs used 327 minutes of CPU. The machine was about twice as fast as that of the run of revision 50d2b37 (116 minutes, 840 minutes of CPU with the longer gain decks). On a machine as slow as that one the same benches took 105 to 110 minutes (CI runs of revision 8b1e872), because the wakeup run alone, whose stimulus its row sets, takes about 90 minutes of CPU there (design note on the CI run of the model).
+
+Some rows are met with less than the 1.5 dB that the design aims to keep over gain and rejection limits: gain_ch1 and gain_ch2 at ss_cold (46.04 and 45.71 dB) and rejection_ch1 at every corner (30.31 to 30.96 dB). The rejection of channel 1 at tt is read about 1.2 dB low, because the IF chain's DC still drifts in the gain window (design note on the resonator start).

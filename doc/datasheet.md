@@ -86,11 +86,11 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 48.41 | 45.88 | 50.37 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 48.1 | 45.62 | 50.21 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 31.68 | 30.52 | 32.63 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 45.5 | 42.9 | 56.18 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.64 |  |  | schematic with the extracted IF chain |
+| gain_ch1 (dB) | at least 45 | 48.54 | 46.04 | 50.61 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 48.17 | 45.71 | 50.45 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 30.31 | 30.91 | 30.96 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 44.54 | 45.31 | 45.09 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 18.65 |  |  | schematic with the extracted IF chain |
 | power (mW) | at most 0.6 | 0.2976 |  |  | schematic with the extracted IF chain |
 | if_offset (mV) | at most 2 | 1.141 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
 | if_offset_open (mV) | none, stretch | 0.4269 to 41.58 (30 samples) |  |  | schematic with the extracted IF chain |
@@ -98,13 +98,13 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 | servo_stability (deg) | at least 60 | 77.58 | 79.26 | 77.72 | schematic with the extracted IF chain |
 | startup (us) | at most 6 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
 | startup_mismatch (us) | at most 6 | 1.64 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.3658 | 0.5464 | 0.3436 | schematic |
+| bias_start (us) | at most 2 | 0.366 | 0.5462 | 0.344 | schematic |
 | tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
 | load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
 | burst_eye (mV) | at least 10 | 53.37 | 34.13 | 70.24 | schematic with the extracted IF chain |
 | wakeup_eye (mV) | at least 10 | 53.81 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.4229 | 0.3426 | 0.4177 | model |
-| sensitivity (dBm) | at most -60, stretch | -70.41 | -68.78 | -70.7 | model |
+| model_gain (dB) | at most 1.5 | 0.2736 | 0.1638 | 0.687 | model |
+| sensitivity (dBm) | at most -60, stretch | -70.4 | -68.77 | -70.68 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
@@ -114,27 +114,27 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 | lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
 | startup_ready (us) | at most 1.8 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
 | startup_ready_mismatch (us) | at most 1.8 | 1.64 (worst of 10 samples) | 1.367 (worst of 10 samples) |  | schematic with the extracted IF chain |
-| channel_change_ready (us) | at most 1.05 | 0 | 0.3077 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 48.84 | 46.22 | 49.95 | model |
+| channel_change_ready (us) | at most 1.05 | 0 | 0.3076 | 0 | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 48.82 | 46.21 | 49.92 | model |
 
-From the `.ci/run` of revision 50d2b37 on 2026-12-22, which took 116 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision 3572b3a on 2026-12-22, which took 51 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 The model's parameters, from the block simulations of the ber bench in the same run:
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain, RF pin to detector input, channel 1 (dB) | 48.84 | 46.22 | 49.95 |
-| gain, RF pin to detector input, channel 2 (dB) | 48.66 | 46.07 | 49.99 |
+| gain, RF pin to detector input, channel 1 (dB) | 48.82 | 46.21 | 49.92 |
+| gain, RF pin to detector input, channel 2 (dB) | 48.64 | 46.06 | 49.96 |
 | LNA gain, RF pin to mixer gate at 2.41 GHz (dB) | 8.20 | 7.16 | 8.55 |
 | LNA 3 dB bandwidth at the mixer gate (MHz) | 1.25 | 1.12 | 1.12 |
-| conversion gain, mixer gate to detector input (dB) | 40.64 | 39.06 | 41.40 |
+| conversion gain, mixer gate to detector input (dB) | 40.62 | 39.05 | 41.38 |
 | IF chain gain at 30 MHz (dB) | 32.98 | 32.13 | 32.81 |
 | post-mixer 3 dB band, low edge (MHz) | 0.422 | 0.299 | 0.531 |
 | post-mixer 3 dB band, high edge (MHz) | 20 | 16.8 | 23.7 |
 | detector step over mean-square input (1/V) | 1.49 | 1.8 | 1.19 |
 | detector output pole (MHz) | 1.59 | 1.32 | 2.24 |
 | noise at the detector input, rms (mV) | 18.5 | 18 | 17.8 |
-| input power for BER 1E-3 at 1 Mbps (dBm) | -70.41 | -68.78 | -70.70 |
+| input power for BER 1E-3 at 1 Mbps (dBm) | -70.40 | -68.77 | -70.68 |
 
 The IF chain's own configuration, on its drawn layout:
 

@@ -26,3 +26,7 @@ The `.ci/run` of revision 50d2b37 on 2026-12-22, on a clean clone, passed in 116
 - The spec check took 109 minutes, and the three burst runs ended 74 to 93 s before their 110-minute time-out. On a machine as slow as the one of the run of ec71b3b they would be stopped, and CI would fail.
 
 The stimulus of every tank bench is the one that its row or the model row states, and the steps are not coarsened, so nothing else was cut. Starting every run at once costs some throughput (24 copies of one deck on the 8 cores took 8 % longer than three rounds of 8), but a smaller `-j` lets signoff start a long run late.
+
+## CI run of revision 3572b3a
+
+The `.ci/run` of revision 3572b3a on 2026-12-22, on a clean clone with an empty HOME, passed in 51 minutes (3087 s), with SIGNOFF PASS on both configurations, the spec check in 2927 s and the four planted faults of the receiver caught in 129 s. Its runs used 327 minutes of CPU: wakeup 41.8, burst 25.8 to 26.2 at each corner, rf_ch1 and rf_ch2 about 17 at each corner. The bench set is that of revision 8b1e872, which took 105 to 110 minutes on the slower machine of the earlier runs, with the gain decks' save list fixed (design note on the save list of the gain decks). One run by hand of rf_ch1 at tt, on one core, shared the machine for the first 38 minutes of the run, so the wall time is, if anything, long.

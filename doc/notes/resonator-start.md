@@ -42,16 +42,21 @@ The conversion transient at ss_cold (`subtank.model` conversion deck from the sa
 
 ## Settled reference
 
-Copies of the committed rf_ch1 and rf_ch2 decks at ss_cold (revision 903e396, run folders of `signoff sim`), stretched by hand to 2 us a tone with the same start, give the figures in 300 ns windows below. The 0.4 us window is the one that the rows use, and the window from 1.7 us stands for a fully settled run. The other tone of rf_ch2 was not kept: that run was stopped for want of memory (design note on the save list of the gain decks).
+Copies of the committed rf_ch1 and rf_ch2 decks at ss_cold (revision 903e396) and of rf_ch1 at tt (revision 605bd5e), taken from run folders of `signoff sim` and stretched by hand to 2 us a tone with the same start, give the figures in 300 ns windows below. The 0.4 us window is the one that the rows use, and the window from 1.7 us stands for a fully settled run. The other tone of rf_ch2 was not kept: that run was stopped for want of memory (design note on the save list of the gain decks).
 
-| Figure at ss_cold (dB) | From 0.4 us | 0.7 us | 1.0 us | 1.7 us |
+| Figure (dB) | From 0.4 us | 0.7 us | 1.0 us | 1.7 us |
 |---|---|---|---|---|
-| Selected gain, channel 1 | 46.044 | 46.066 | 46.070 | 46.069 |
-| Other tone, channel 1 selected | 15.138 | 15.003 | 15.032 | 15.079 |
-| Rejection, channel 1 | 30.907 | 31.064 | 31.038 | 30.990 |
-| Selected gain, channel 2 | 45.708 | 45.735 | 45.740 | 45.742 |
+| Selected gain, channel 1, ss_cold | 46.044 | 46.066 | 46.070 | 46.069 |
+| Other tone, channel 1 selected, ss_cold | 15.138 | 15.003 | 15.032 | 15.079 |
+| Rejection, channel 1, ss_cold | 30.907 | 31.064 | 31.038 | 30.990 |
+| Selected gain, channel 2, ss_cold | 45.708 | 45.735 | 45.740 | 45.742 |
+| Selected gain, channel 1, tt | 48.542 | 48.550 | 48.550 | 48.548 |
+| Other tone, channel 1 selected, tt | 18.230 | 17.404 | 17.165 | 17.051 |
+| Rejection, channel 1, tt | 30.312 | 31.146 | 31.385 | 31.497 |
 
-The 0.7 us deck reads the gains 0.03 dB and the rejection of channel 1 0.08 dB below the settled run, so the rows are read low, never in their favour. The differential DC in the window falls from about -0.2 mV (channel 1) and -1.0 mV (channel 2) at 0.4 us to under 0.05 mV at 1.7 us, as the servo's slow mode finishes.
+The 0.7 us deck reads the selected gains within 0.03 dB of the settled run and low. It reads the rejection of channel 1 low as well, by 0.08 dB at ss_cold and by 1.19 dB at tt, so its worst corner for that row is tt (30.31 dB) where the settled run's is ss_cold (30.99 dB). No row is read in its favour.
+
+The error at tt is the IF chain's DC, which is still drifting in the window. The step that ends the servo's fast mode leaves a differential DC of 2.6 mV at 0.4 us at tt (-0.2 mV at ss_cold), which decays in the servo's slow mode. A straight line fitted to the other tone's window at tt falls by 3.2 mV from 0.4 to 0.7 us, and a ramp of that size across nine IF periods has a 30 MHz Fourier amplitude near 110 uV, beside about 700 uV of the other tone at the detector input. With that line taken out of each window (by hand, on the same data), the other tone at tt reads 16.982, 16.976 and 16.976 dB in the windows from 0.4, 0.7 and 1.7 us, and at ss_cold 14.961, 15.024 and 15.025 dB. Detrending the window in the measurement, or ending the fast mode nearer the servo's own DC, would take the error out. Neither was done here, because both change how the gain rows are measured.
 
 ## Cost
 

@@ -7,21 +7,21 @@ Written by `make record-ci` on 2026-12-22. Generated file: rerun the target to r
 The benches with RF through a tank use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step, which is never coarsened, and their LO is a behavioural source, which sets no breakpoints (design note on the LO breakpoints). Their stimulus is cut instead:
 
 - burst runs the analog top from its receive operating point (bits from 0.7 us, 3.21 us in all) at every corner, and wakeup the whole circuit with its logic from the enable pin (bits after READY, 4.51 us in all) at tt alone. Both end 10 ns after their last bit centre.
-- rf_ch1 and rf_ch2 run two 1 us transients each, one with each channel's tone, and the model bench one 1 us transient of channel 1 on the analog top.
+- rf_ch1 and rf_ch2 run two 0.7 us transients each, one with each channel's tone, and the model bench one 0.7 us transient of channel 1 on the analog top. Each starts the selected resonator in its steady state for the tone and lets the LO swell over 100 ns, so the 300 ns gain window waits only for the servo (design note on the resonator start).
 - The start-up and channel-change benches with the logic (startup, change) carry no RF and run at a 1 ns step; the LNA start-up and channel-change benches (lna_start, lna_change) read only low-passed DC levels and run at 100 ps.
 - The noise, ber and model benches take the mixer's conversion gain from a transient of the mixer and IF chain alone, which needs no tank; their .ac and .noise runs take seconds.
 
-From the `.ci/run` of revision 50d2b37 on 2026-12-22, which exited with status 0 after 116.3 minutes (6978 s) on 8 cores, over the CI budget of 90 minutes.
+From the `.ci/run` of revision 3572b3a on 2026-12-22, which exited with status 0 after 51.5 minutes (3087 s) on 8 cores, within the CI budget of 90 minutes.
 The figures below are read from the run folders of its `signoff run`: each deck reports its own CPU time (bench/cpu_time.sh) and ngspice's time points and elapsed time.
 
 | Bench | Run | CPU (min) | Time points | Wall (min) |
 |---|---|---|---|---|
-| wakeup | tt | 89.2 | 1,504,601 | 92.6 |
-| burst | tt | 57.0 | 1,070,028 | 108.8 |
-| burst | ss_cold | 56.6 | 1,070,028 | 108.7 |
-| burst | ff_hot | 56.6 | 1,070,028 | 108.4 |
-| rf_ch2 | ss_cold | 53.2 | 1,000,028 | 105.7 |
+| wakeup | tt | 41.8 | 1,504,912 | 42.9 |
+| burst | ss_cold | 26.2 | 1,070,028 | 48.8 |
+| burst | tt | 25.9 | 1,070,028 | 47.9 |
+| burst | ff_hot | 25.8 | 1,070,028 | 48.3 |
+| rf_ch1 | ss_cold | 17.0 | 700,038 | 39.4 |
 
-CPU time of all 88 runs that report it: 840 minutes.
+CPU time of all 88 runs that report it: 327 minutes.
 Priority of the wakeup run (bench/raise_priority.sh): ngspice now runs at nice -10.
 Runs that report no CPU time (command benches, decks without the report, or runs stopped at their time-out): flow tt, logic tt.
