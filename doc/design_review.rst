@@ -136,4 +136,4 @@ The plan was read against the specification before any circuit was drawn, and th
      - The noise estimate froze the LO with LOP high and LON low, so the whole mixer tail flowed into one load and every IF stage limited. The post-mixer density at 30 MHz read 68 nV/sqrt(Hz) against 1.70 uV/sqrt(Hz) with the chain balanced, and the estimate read 14.62 dB at tt. The model would have inherited it.
      - major
      - Every .ac and .noise that the noise estimate or the model reads holds both LO pins high, each switch carrying half the tail as on average under a running LO, prints the chain's differential DC at the detector input and fails above 10 mV. The estimate now reads 18.64 dB at tt (CI run of revision ec71b3b). The model adds the transconductor's noise, which the balanced chain takes as common mode (design note on the balanced noise chain).
-     - noise_figure (noise bench, tt), model_chain_gain and model_gain (ber and model benches, every corner), unit tests of the balance check
+     - noise_figure (noise bench, tt), model_chain_gain and model_gain (ber and model benches, every corner), unit tests of the balance check. The .ac that starts each gain transient's resonator (rf_ch1, rf_ch2 and the model's transient of the analog top, every corner) runs with the LO pins at their common level and makes the same check.
