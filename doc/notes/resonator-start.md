@@ -17,7 +17,7 @@ So the old deck read the selected gain low by 0.1 to 0.2 dB and the rejection lo
 - SERVO_FAST is high for the first 0.2 us instead of 0.3 us, and the window is 0.4 to 0.7 us. Each transient is 0.7 us instead of 1 us. The power row averages the same window.
 - The conversion transient of the mixer and IF chain (no tank, PWL LO) takes the same fast mode and window.
 
-The .ac that gives the state runs at the deck's operating point, where the LO pins sit at their common level and each switch carries half the mixer tail. `bench/tone_start.ngs` first takes that operating point, prints the IF chain's differential DC at the detector input and fails above 10 mV, as the model's .ac and .noise runs do, and the rf decks write a tone's data only when it passes (the model's transient of the analog top fails on the error line). In runs by hand at ss_cold (rf_ch1) and ff_hot (model) it read under 1 nV on the schematic with the extracted IF chain, which carries no mismatch in these benches.
+The .ac that gives the state runs at the deck's operating point, where the LO pins sit at their common level and each switch carries half the mixer tail. `bench/tone_start.ngs` first takes that operating point, prints the IF chain's differential DC at the detector input and fails above 10 mV, as the model's .ac and .noise runs do, and the rf decks write a tone's data only when it passes (the model's transient of the analog top fails on the error line). In a run by hand of rf_ch1 at ss_cold and in `signoff sim` of the model bench at ff_hot it read under 1 nV on the schematic with the extracted IF chain, which carries no mismatch in these benches.
 
 ## Evidence
 

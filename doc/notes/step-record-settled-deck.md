@@ -2,13 +2,13 @@
 
 ## What was found
 
-`make record-step` on 2026-12-22 (revision 903e396, schematic with the extracted IF chain, tt) ran rf_ch1 at its 2 ps step and at 1 ps. The 2 ps run reads the selected gain 0.283 dB low (48.542 against 48.825 dB) and the rejection 0.349 dB low (30.312 against 30.661 dB). The design review's aim for the step is agreement within 0.2 dB, so the record now says no. The record of 2026-12-20 (schematic IF chain, 1 us from rest) had read the 2 ps gain 0.114 dB high.
+`make record-step` on 2026-12-22 (revision 903e396, and again on revision 605bd5e with the same figures; schematic with the extracted IF chain, tt) ran rf_ch1 at its 2 ps step and at 1 ps. The 2 ps run reads the selected gain 0.283 dB low (48.542 against 48.825 dB) and the rejection 0.349 dB low (30.312 against 30.661 dB). The design review's aim for the step is agreement within 0.2 dB, so the record now says no. The record of 2026-12-20 (schematic IF chain, 1 us from rest) had read the 2 ps gain 0.114 dB high.
 
 ## Cause
 
 The trapezoidal rule at a fixed step h answers a tone f as the circuit answers tan(pi f h)/(pi h), which is higher by the fraction (pi f h)^2/3. At 2.41 GHz that is 0.184 MHz at 2 ps and 0.046 MHz at 1 ps. A single resonance with a loaded Q of 2200 has a half bandwidth of 0.55 MHz and would read 0.46 dB and 0.03 dB low. The tank, its Q cell and the LNA are not one bare resonance, and the measured step error is smaller, but it has the expected sign and size (the kit and tool notes, section ngspice, give about 0.3 dB at 2 ps for this tank).
 
-The old runs had not settled in their window: the tone was still building up in its tank, and the LO's start was still ringing it (design note on the resonator start). That error was of the same size and hid the step's. With the resonator started in its steady state the step error is all that is left.
+The old runs had not settled in their window: the tone was still building up in its tank, and the LO's start was still ringing it (design note on the resonator start). That error was of the same size and hid the step's. With the resonator started in its steady state the step error is the main difference left in the gain. The rejection at tt also carries the error of the IF chain's drifting DC in the window, at each step (design note on the resonator start), so its step difference is not the step's alone.
 
 ## What it means for the rows
 
