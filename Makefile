@@ -1,8 +1,7 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/subtank.toml
-# Oversubscribed on purpose: every run (84 of them) starts at once, so none is queued behind another; the
-# longest, wakeup, raises its own priority (bench/raise_priority.sh)
+# Oversubscribed on purpose: every run (84 of them) starts at once, so none is queued behind another
 JOBS ?= 96
 
 .PHONY: all setup rtl layout layout-picture test logic packet burst ber plots plot-burst plot-packet matplotlib datasheet signoff sim records record-step record-tank record-crossings record-mixer record-bias record-ci clean

@@ -12,8 +12,10 @@ REN1 enable lna_en1 1k
 REN2 lna_en2 0 1k
 
 * BIAS AND ITS LOADS
-* Both LNA channels with their resonators, the mixer with its LO at the on state of LOP, and sixteen unit
-* sinks on VBN for the IF chain and the detector.
+* Both LNA channels with their resonators, the mixer with its LO at the on state of LOP, and 23 unit sinks
+* on VBN that with the probe below make the chip's 24: twelve in the IF chain (three tails of three, the
+* servo tail of two, the common-mode return) and twelve in the detector (two output sinks of two, two
+* precharge sinks of four).
 .include fbar.spice
 XBIAS vdd 0 bias_en vbn vg_lna vcasc vrep pre bias
 XLNA1 vddl 0 rfin tank1 mixin lna_en1 pre vg_lna vcasc vrep lna
@@ -22,7 +24,7 @@ XFBAR1 tank1 0 fbar1
 XFBAR2 tank2 0 fbar2
 RSRC rfin 0 50
 XMIX vddm 0 mixin vddm 0 bias_en ldp ldn ifp ifn mixer
-XSINK vdd vbn 0 0 sg13_lv_nmos w=64u l=1u ng=16 as=21.8p ad=21.8p ps=136u pd=136u
+XSINK vdd vbn 0 0 sg13_lv_nmos w=92u l=1u ng=23 as=31.3p ad=31.3p ps=196u pd=196u
 
 * LOOP PROBES
 * A unit sink on VBN and a finger of the LNA input device on VG_LNA; the mixer loop is read from the

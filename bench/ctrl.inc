@@ -8,10 +8,13 @@ ain [%vd(CH1 VSS) %vd(CH0 VSS) %vd(ENABLE VSS) %vd(RST_N VSS) %vd(CLK VSS)]
 .model ctrl_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
 
 * LOGIC
-* The first node of each vector is the top bit of din and dout.
+* The first node of each vector is the top bit of din and dout. The outputs change 150 ps after a clock
+* edge. At 100 ps the whole-circuit benches stopped at the servo's fast-mode end with 'timestep too
+* small': d_cosim cannot step back when ngspice rejects a step after the logic has run ahead of it
+* (design note on the co-simulation's fast-mode end).
 alogic [d_ch1 d_ch0 d_enable d_rst_n d_clk]
 + [d_bias_en d_lna_en1 d_lna_en2 d_rx_en d_servo_fast d_ready] ctrl_logic
-.model ctrl_logic d_cosim simulation="ivlng" delay=100p
+.model ctrl_logic d_cosim simulation="ivlng" delay=150p
 + sim_args=["$ROOT/build/rtl/subtank_ctrl_cosim.vvp"]
 
 * OUTPUT BRIDGES

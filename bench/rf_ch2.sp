@@ -25,6 +25,8 @@ rfast fast_src servo_fast 1k
 
 .param maxstep=2p
 .csparam maxstep={maxstep}
+.param tones=2
+.csparam tones={tones}
 .option method=trap klu
 .control
 set resonator = xfbar2
@@ -48,14 +50,17 @@ if $tone_balanced = 1
 end
 
 * TONE AT THE OTHER CHANNEL
-let tone = 2.41e9
-source bench/tone_start.ngs
-save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
-tran 2p 0.7u 0.39u $&maxstep
-let pin = v(rfin)
-let ifd = v(xdut.ifop)-v(xdut.ifon)
-if $tone_balanced = 1
-  wrdata rf_oth.txt pin ifd
+* A deck that sets tones = 1 runs the selected tone alone.
+if tones = 2
+  let tone = 2.41e9
+  source bench/tone_start.ngs
+  save v(rfin) v(xdut.ifop) v(xdut.ifon) i(vvdd) v(vdd)
+  tran 2p 0.7u 0.39u $&maxstep
+  let pin = v(rfin)
+  let ifd = v(xdut.ifop)-v(xdut.ifon)
+  if $tone_balanced = 1
+    wrdata rf_oth.txt pin ifd
+  end
 end
 
 * COST, for the CI record

@@ -18,7 +18,7 @@ rlon lons lon 50
 .option method=trap
 .control
 set num_threads=1
-save v(det_out) v(ready) v(vdd)
+save v(det_out) v(ready) v(vdd) v(xdut.pre) v(servo_fast)
 tran 1n 4u 0 1n
 let half = 0.5*vecmax(v(vdd))
 
@@ -26,11 +26,17 @@ let half = 0.5*vecmax(v(vdd))
 meas tran ready_s when v(ready)=$&half rise=1
 let ready_us = 1e6*(ready_s - 0.1u)
 echo "ready_us = $&ready_us"
+
+* DETECTOR, PRE AND FAST MODE
+* The post-processing fails the run if PRE falls after SERVO_FAST, because the fast servo must absorb the
+* step at the end of PRE.
 let det = v(det_out)
-linearize det
+let pre = v(xdut.pre)
+let fast = v(servo_fast)
+linearize det pre fast vdd
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt det
+wrdata startup.txt det pre fast vdd
 
 * COST, for the CI record
 rusage all

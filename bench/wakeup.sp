@@ -21,9 +21,6 @@ brf rfsrc 0 v = 2m * v(envelope) * sin(2 * pi * 2.47g * time)
 .option method=trap klu
 .control
 set num_threads=1
-* The longest run of CI: it asks for a larger share of a core than the shorter runs beside it, which
-* changes when it ends, never what it computes.
-shell sh $ROOT/bench/raise_priority.sh
 save v(det_out) v(det_ref) v(ready) v(vdd)
 tran 1n 4.51u 0 3p
 let half = 0.5*vecmax(v(vdd))

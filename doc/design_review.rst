@@ -20,8 +20,8 @@ The plan was read against the specification before any circuit was drawn, and th
    * - 2
      - At a correct step a 1 us transient is 0.5 M points and the packet about 4.3 M, which can take longer than CI allows.
      - blocking
-     - Measure the cost per point on the first whole-chain deck, use 101 patterns, start every run at once so the long ones are not queued, record CI's time, and never coarsen the step.
-     - ``make record-cost`` and the CI wall time in the README
+     - The step is never coarsened. The cost per time point is measured on rf_ch1 at its 2 ps step. The eye benches send bits 101 and end 10 ns after the last bit centre, burst from the receive operating point and wakeup from the enable pin. The long packet runs from its own configuration outside CI (``make packet``). ``make signoff`` starts every run at once, so the long ones are not queued, and every deck behind a row reports its own CPU time.
+     - ``make record-step`` (cost record, tt) and ``make record-ci`` (CI record: wall time of the last ``.ci/run`` against the 90-minute budget, and its five costliest runs)
    * - 3
      - One Q-1000 tank rejects a tone 60 MHz above it by only 28 to 30 dB (channel 1). Channel 2 is safe because its own series resonance sits near 2.41 GHz.
      - blocking
@@ -35,8 +35,8 @@ The plan was read against the specification before any circuit was drawn, and th
    * - 5
      - SERVO_FAST ended at 1.75 us while the bias may still be starting, so a die with offset settles late.
      - major
-     - SERVO_FAST over cycles 40 to 72, the integrator held at its common mode while RX_EN is low, and a bias start under 1 us.
-     - startup_mismatch (10 samples), bias_start
+     - SERVO_FAST runs from cycle 6 to cycle 24 of the 20 MHz clock (0.3 to 1.2 us after the enable pin), after every bias loop has started (by 0.54 us after BIAS_EN at ss_cold) and after the precharge pulse PRE has fallen. The integrator is held at its common mode while RX_EN is low. The startup bench prints when PRE falls and when the fast mode ends, both from the enable pin, and fails if PRE falls later (1.04 and 1.21 us at ss_cold with the schematic IF chain, design note on PRE and the fast mode).
+     - startup_mismatch (ten samples at every corner), startup_ready_mismatch (ten samples at tt and at ss_cold), the PRE order check of every startup run and its unit tests, bias_start at every corner (at most 2 us), the RTL bench (tests/rtl) and ctrl_check for the cycles
    * - 6
      - With the LO static the switching pair amplifies its own mismatch four to six times, about 30 mV sigma at the IF input, and the servo rails.
      - major
@@ -45,8 +45,8 @@ The plan was read against the specification before any circuit was drawn, and th
    * - 7
      - Eye benches that send bits before READY see the receiver still starting.
      - major
-     - Benches start at the enable pin and send data after READY, with a 1 us guard after a channel change.
-     - burst_eye and wakeup_eye, pending until their benches exist
+     - wakeup runs the whole circuit with its control logic from the enable pin. READY rises about 1.9 us into the run and the bits start at 2.0 us. If READY comes later, the deck prints an error and writes no eye, so the run fails. burst needs no start, because it runs from the receive operating point. After a channel change READY returns 1.1 to 1.15 us after the pin change, and the packet bench sends its channel 2 bits only after that.
+     - burst_eye (every corner) and wakeup_eye (tt), both at least 10 mV, and channel_change_ready (change bench, every corner, at most 1.05 us). The packet bench runs outside CI (``make packet``), and its deck of this revision has not been run (eye record).
    * - 8
      - An idle tank pulled to VDD steps the mixer gate by several hundred millivolts at a channel change.
      - major
@@ -110,7 +110,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R3.6
      - The revised bench set needs about 490 minutes of CPU, about 95 minutes on 8 loaded cores.
      - major
-     - The eye benches end just after their last bit centre, the gain, eye and ring-down transients use the KLU solver (about 9 % less time by the kit and tool notes, not measured here), the startup bench ends at 4 us instead of 12, the LNA start-up and channel-change benches run at 100 ps instead of 20 ps (their figures agree within 0.3 %), and the noise estimate takes the mixer's conversion gain from a transient of the mixer and IF chain alone, now at 10 ps (design note on the conversion step). The model's block simulations and bit-error curve form one short bench (ber), its comparison with one 0.7 us transient of the analog top another (model), and the planted fault that moves a figure of the model fails a row of the short one. Each deck reports its own CPU time, and ``make record-ci`` writes the wall time and the five costliest runs of the last ``.ci/run`` into doc/records/ci.md. make signoff starts every run at once, and the wakeup run raises its own scheduling priority. The ``.ci/run`` of revision 3bdfd7d took 76 minutes, with wakeup the longest run (73 minutes of CPU). Since the IF chain is drawn, every bench that holds it simulates its extraction; Magic's netlist, one transistor a finger, cost 14 to 34 % more a time point than the schematic, so the dummies are poly only and the receiver's benches take the extraction with its parallel fingers merged (design note on the extraction's cost).
+     - The eye benches end just after their last bit centre, the gain, eye and ring-down transients use the KLU solver (about 9 % less time by the kit and tool notes, not measured here), the startup bench ends at 4 us instead of 12, the LNA start-up and channel-change benches run at 100 ps instead of 20 ps (their figures agree within 0.3 %), and the noise estimate takes the mixer's conversion gain from a transient of the mixer and IF chain alone, now at 10 ps (design note on the conversion step). The model's block simulations and bit-error curve form one short bench (ber), its comparison with one 0.7 us transient of the analog top another (model), and the planted fault that moves a figure of the model fails a row of the short one. Each deck reports its own CPU time, and ``make record-ci`` writes the wall time and the five costliest runs of the last ``.ci/run`` into doc/records/ci.md. make signoff starts every run at once. The ``.ci/run`` of revision 3bdfd7d took 76 minutes, with wakeup the longest run (73 minutes of CPU). Since the IF chain is drawn, every bench that holds it simulates its extraction; Magic's netlist, one transistor a finger, cost 14 to 34 % more a time point than the schematic, so the dummies are poly only and the receiver's benches take the extraction with its parallel fingers merged, now as m copies of the drawn finger (design note on the extraction's cost, case R4.1).
      - doc/records/ci.md
    * - R3.7
      - The new self-biased loops have zero-current states of their own, and bias_start read only the reference.
@@ -132,6 +132,21 @@ The plan was read against the specification before any circuit was drawn, and th
      - accepted
      - The reading at the load gate stands, because the gate is the tank's DC level averaged by R_B C_B. The tank jump is printed beside it.
      - load_damping (tank_jump_mv printed)
+   * - R4.1
+     - The merged extraction wrote two parallel 5 um fingers as one w=10u ng=2 device, which the kit's model gives about 2 fF less gate capacitance than the drawn fingers, so the chain's 30 MHz gain read 0.33 to 0.45 dB high. The merge had been compared on the servo corner only.
+     - blocking, with R4.3
+     - Parallel fingers are written as m copies of the drawn finger (w of one finger, ng=1, m fingers, the mean junctions), which keeps the gate capacitance and the mismatch spread. On this revision's extraction both netlists give the same 30 MHz gain to 0.001 dB at tt, ss_cold and ff_hot and the same servo corner at tt (design note on the extraction's cost).
+     - unit tests of the merge (tests/test_merge_fingers.py), the comparison in that note
+   * - R4.2
+     - The layout's track and trunk lists ran p, n, p, n, so o1n coupled 7.3 fF to o2p, o2n 7.2 fF to OUTP and INJN 4.2 fF to o2p against under 0.6 fF on the other halves, and the loads stood 41 to 53 um from their pairs, so each stage output carried 29 to 48 fF of wire. Together they cost about 2.5 to 3.5 dB of the chain's 30 MHz gain.
+     - major
+     - Each stage's loads stand right above its pair, every pair of output tracks runs between two supply tracks, and no track of one stage runs beside one of another. The outputs now carry 6 to 12 fF, the largest coupling to another signal net is 1.5 fF against 1.3 fF on the other half, none is extracted between the mixer-load nets and the stage-2 outputs, and the extraction's 30 MHz gain is within 0.06 dB of the schematic's (design note on the IF chain's wire load, with the table of every differential net).
+     - LVS and DRC in the IF chain's own sign-off, the layout_pair_swap fault, the gain rows
+   * - R4.3
+     - The gain rows missed at ss, 1.08 V, 70 C with worst-case passives (43.16 and 42.86 dB) and at ff, 1.32 V, 70 C with worst-case passives (45.02 and 44.58 dB). The 0.3 um IF pairs have an Early voltage under 1 V, so their drain conductance takes about 3 dB from each stage, more at low supply and high temperature.
+     - blocking
+     - The loads take the larger drop wherever the next stage leaves room for it: stage 2 goes from 33 to 49 kOhm and stage 3 from 25 to 35 kOhm, while stage 1, whose gate sits only 0.16 V below VDD, keeps 33 kOhm. Longer pairs were tried and lost more in gm/Id and gate capacitance than they gained in output resistance. The servo resistors go from 1.0 to 1.33 MOhm to hold the servo corner, and the chain current is unchanged. With R4.1 and R4.2, rf_ch1 and rf_ch2 on the extraction give at least 48.63 dB at every crossing (49.01 and 48.63 dB at ss, 1.08 V, 70 C, the worst), and rf_ch1 gives 52.16 to 55.50 dB at the three corners (design note on the IF chain's gain at the crossings).
+     - gain_ch1_hot and gain_ch2_hot (rf_ch1_gain and rf_ch2_gain at ss_cold and 70 C), the gain rows at every corner, ``make record-crossings``
    * - R4.5
      - The noise estimate froze the LO with LOP high and LON low, so the whole mixer tail flowed into one load and every IF stage limited. The post-mixer density at 30 MHz read 68 nV/sqrt(Hz) against 1.70 uV/sqrt(Hz) with the chain balanced, and the estimate read 14.62 dB at tt. The model would have inherited it.
      - major

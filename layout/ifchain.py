@@ -18,14 +18,21 @@ TOPMETAL1 = (126, 0)
 NWELL = (31, 0)
 LABEL = 25
 
+# RESISTOR LENGTHS
+# As in the schematic, in um; each stage load is drawn as two equal segments in series
+LOAD_LENGTHS = {1: 127.0, 2: 190.0, 3: 135.0}
+SERVO_LENGTH = 98.0
+PULLUP_LENGTH = 84.66
+FAST_LENGTH = 3.6
+
 # ROUTING GRID
 # Each row sends its sources and drains up and its gates down, on Metal2 stubs, to Metal3 tracks in a
 # channel of its own. Nets that meet in several channels are joined by one vertical Metal4 trunk each.
-TRACK_PITCH = 0.6
 TRACK_WIDTH = 0.3
+TRACK_MINIMUM = 0.5  # a track that only joins a stub to its trunk, for the Metal3 minimum area
 STUB_WIDTH = 0.29
 TRUNK_WIDTH = 0.3
-CHANNEL_GAP = 1.5
+LEFT_EDGE = -4.0
 
 
 def snap(value):
@@ -33,10 +40,10 @@ def snap(value):
 
 
 class Channel:
-    def __init__(self, name, first, nets, direction, trunked=True):
+    def __init__(self, name, tracks, local=()):
         self.name = name
-        self.trunked = trunked
-        self.tracks = {net: snap(first + direction * TRACK_PITCH * index) for index, net in enumerate(nets)}
+        self.local = set(local)
+        self.tracks = {net: snap(y) for net, y in tracks.items()}
         self.stubs = []
         self.reach = {}
 
@@ -59,12 +66,13 @@ class Drawing:
     def label(self, layer, text, x, y):
         self.top.shapes(self.layout.layer(layer[0], LABEL)).insert(db.DText(text, snap(x), snap(y)))
 
-    def pcell(self, kind, params, x, y):
+    def pcell(self, kind, params, x, y, mirror=False):
         key = (kind, tuple(sorted(params.items())))
         if key not in self.cells:
             self.cells[key] = self.layout.create_cell(kind, "SG13_dev", params)
         cell = self.cells[key]
-        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(db.DVector(snap(x), snap(y)))))
+        rotation = db.DTrans.M90 if mirror else db.DTrans.R0
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(rotation, db.DVector(snap(x), snap(y)))))
         return cell
 
     def via(self, bottom, top, x, y):
@@ -73,8 +81,8 @@ class Drawing:
             self.box(METAL4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)  # the stack's own Metal4 pad is below the minimum area
 
     # ROUTING
-    def channel(self, name, first, nets, direction, trunked=True):
-        channel = Channel(name, first, nets, direction, trunked)
+    def channel(self, name, tracks, local=()):
+        channel = Channel(name, tracks, local)
         self.channels.append(channel)
         return channel
 
@@ -82,7 +90,19 @@ class Drawing:
         """A Metal1 point at (x, y) taken to the net's track in the channel."""
         channel.stubs.append((net, snap(x), snap(y)))
 
-    def route(self, trunk_x, left_edge, ports):
+    def rail(self, channel, net, first, last):
+        """A track over the given span, with no stub of its own."""
+        channel.reach.setdefault(net, []).extend([first, last])
+
+    def tie(self, first, second, net, x):
+        """Metal2 between a net's tracks in two channels, for a track kept off the trunk."""
+        lower, upper = sorted((first.tracks[net], second.tracks[net]))
+        for channel in (first, second):
+            channel.reach.setdefault(net, []).append(x)
+            self.via("Metal2", "Metal3", x, channel.tracks[net])
+        self.box(METAL2, x - STUB_WIDTH / 2, lower - 0.15, x + STUB_WIDTH / 2, upper + 0.15)
+
+    def route(self, trunk_x, labels):
         for channel in self.channels:
             spans = {}
             for net, x, y in channel.stubs:
@@ -95,14 +115,17 @@ class Drawing:
                 spans.setdefault(net, []).extend(xs)
             for net, xs in spans.items():
                 track = channel.tracks[net]
-                if net in trunk_x and channel.trunked:
+                if net in trunk_x and net not in channel.local:
                     xs = xs + [trunk_x[net]]
                     self.trunks.setdefault(net, []).append(track)
                     self.via("Metal3", "Metal4", trunk_x[net], track)
-                if ports.get(net) == channel.name:
-                    xs = xs + [left_edge]
-                    self.label(METAL3, net, left_edge + 0.2, track)
-                self.box(METAL3, min(xs) - 0.2, track - TRACK_WIDTH / 2, max(xs) + 0.2, track + TRACK_WIDTH / 2)
+                if labels.get(net, (None,))[0] == channel.name:
+                    place = labels[net][1]
+                    xs = xs + [place]
+                    self.label(METAL3, net, place, track)
+                middle = (min(xs) + max(xs)) / 2
+                half = max((max(xs) - min(xs)) / 2 + 0.2, TRACK_MINIMUM / 2)
+                self.box(METAL3, middle - half, track - TRACK_WIDTH / 2, middle + half, track + TRACK_WIDTH / 2)
         for net, ys in self.trunks.items():
             x = trunk_x[net]
             self.box(METAL4, x - TRUNK_WIDTH / 2, min(ys) - 0.15, x + TRUNK_WIDTH / 2, max(ys) + 0.15)
@@ -172,14 +195,25 @@ class Drawing:
         self.layout.write(path)
 
 
-# NETS
-PORTS = {
-    "INP": "pairs_gates", "INN": "pairs_gates", "OUTP": "pairs_drains", "OUTN": "pairs_drains", "VSS": "pairs_drains",
-    "VBN": "sinks_gates", "SERVO_FAST": "sinks_gates", "INJP": "sinks_drains", "INJN": "sinks_drains",
-    "RX_EN": "pmos_gates", "VDD": "pmos_drains",
+# STAGES
+# Gates of the A halves, gates of the B halves, drains of the A halves, drains of the B halves, tail
+STAGES = [
+    ("INP", "INN", "o1n", "o1p", "t1"),
+    ("o1p", "o1n", "o2n", "o2p", "t2"),
+    ("o2p", "o2n", "OUTN", "OUTP", "t3"),
+]
+STAGE_PITCH = 19.0
+LOAD_BASE = 9.8
+
+# TRUNKS
+# Each stage's outputs go down to the next stage's gates between the two stages, and the second stage's
+# go on to the fast-mode switches below
+TRUNKS = {
+    "VDD": -3.0, "VSS": -3.6, "VBN": -4.2,
+    "o1p": 16.66, "o1n": 17.64, "o2p": 35.66, "o2n": 36.64,
+    "INJP": 0.6, "pr": 3.2, "INJN": 5.8,
+    "fastb": 73.5, "xfp": 74.1, "xfn": 74.7, "SP": 76.2, "SN": 76.8,
 }
-TRUNKS = ["VSS", "VDD", "o1p", "o1n", "o2p", "o2n", "OUTP", "OUTN", "t1", "t2", "t3", "SP", "SN", "pr",
-          "INJP", "INJN", "fastb", "xfp", "xfn"]
 
 
 def draw(path):
@@ -187,141 +221,145 @@ def draw(path):
     nmos = lambda *args: drawing.mos("nmos", *args)  # noqa: E731
     pmos = lambda *args: drawing.mos("pmos", *args)  # noqa: E731
 
-    # INPUT PAIRS
-    # Each pair is two 5 um halves a side in the order dummy A B B A dummy, and the stages share their
-    # end dummies. A is the half on the positive input. The dummies, here and at the ends of the load
-    # resistors, are poly only and tied to VSS: every receiver bench simulates the extracted chain, and a
-    # dummy transistor or resistor there would cost as much as a real one.
-    y = 0.0
-    gates = drawing.channel("pairs_gates", y - CHANNEL_GAP, ["VSS", "INP", "INN", "o1p", "o1n", "o2p", "o2n"], -1)
-    drains = drawing.channel("pairs_drains", y + 5 + 1.0,
-                             ["VSS", "t1", "o1n", "o1p", "t2", "o2n", "o2p", "t3", "OUTN", "OUTP"], 1)
-    stages = [("INP", "INN", "o1n", "o1p", "t1"), ("o1p", "o1n", "o2n", "o2p", "t2"), ("o2p", "o2n", "OUTN", "OUTP", "t3")]
-    drawing.ptap(-1.6, y + 2, drains)
-    x = 0.0
-    drawing.dummy_gate(x, y, 5, 0.3, gates)
-    for gate_a, gate_b, drain_a, drain_b, tail in stages:
-        for gate, drain in ((gate_a, drain_a), (gate_b, drain_b), (gate_b, drain_b), (gate_a, drain_a)):
-            x += 2.0
-            nmos(x, y, 5, 0.3, 1, [tail, drain], gate, drains, gates)
-        x += 2.0
-        drawing.dummy_gate(x, y, 5, 0.3, gates)
-    drawing.ptap(x + 2.0, y + 2, drains)
-    right = x + 3.0
+    # STAGE ROW
+    # Each stage is its tail sink and its input pair as dummy A B B A dummy, A being the half on the
+    # positive input, with the loads right above the pair: the outer segments belong to the A drains and
+    # the inner ones to the B drains, each reached by one Metal2 stub. The dummies, here and beside the
+    # load segments, are poly only and tied to VSS: every receiver bench simulates the extracted chain,
+    # and a dummy transistor or resistor there would cost as much as a real one. Each pair of output
+    # tracks lies between a VSS and a VDD track, at a wider pitch to cut the coupling between its halves.
+    drains = drawing.channel("stage_drains", {
+        "t1": 6.0, "t2": 6.0, "t3": 6.0, "VSS": 6.6,
+        "o1n": 7.2, "o2n": 7.2, "OUTN": 7.2, "o1p": 8.0, "o2p": 8.0, "OUTP": 8.0, "VDD": 8.6,
+    })
+    gates = drawing.channel("stage_gates", {
+        "VSS": -1.5, "INP": -2.1, "o1p": -2.1, "o2p": -2.1, "INN": -2.9, "o1n": -2.9, "o2n": -2.9,
+    })
+    bias = drawing.channel("stage_bias", {"VSS": -3.5, "VBN": -4.1})
+    drawing.ptap(-1.6, 2.0, drains)
+    for index, (gate_a, gate_b, drain_a, drain_b, tail) in enumerate(STAGES):
+        x = index * STAGE_PITCH
+        nmos(x, 0.0, 12, 1, 3, ["VSS", tail, "VSS", tail], "VBN", drains, bias)
+        drawing.dummy_gate(x + 5.2, 0.0, 5, 0.3, gates)
+        for position, (gate, drain) in enumerate(((gate_a, drain_a), (gate_b, drain_b),
+                                                  (gate_b, drain_b), (gate_a, drain_a))):
+            nmos(x + 7.2 + 2.0 * position, 0.0, 5, 0.3, 1, [tail, drain], gate, drains, gates)
+        drawing.dummy_gate(x + 15.2, 0.0, 5, 0.3, gates)
+        if index < len(STAGES) - 1:
+            drawing.ptap(x + 16.21, 2.0, drains)  # latch-up
 
-    # TAIL AND INJECTION SINKS
-    # Unit sinks of 4 um by 1 um side by side, then the injection pair and the inverter. The sinks keep
-    # the 4 um fingers of the bias cell's unit: a single 12 um finger carries half as much again as three.
-    y = 16.0
-    gates = drawing.channel("sinks_gates", y - CHANNEL_GAP, ["VSS", "VBN", "SP", "SN", "SERVO_FAST"], -1)
-    drains = drawing.channel("sinks_drains", y + 4 + 1.0,
-                             ["VSS", "t1", "t2", "t3", "ts", "pr", "INJP", "INJN", "fastb"], 1)
-    drawing.ptap(-1.6, y + 1, drains)
-    x = 0.0
-    for tail in ("t1", "t2", "t3"):
-        x = nmos(x, y, 12, 1, 3, ["VSS", tail, "VSS", tail], "VBN", drains, gates) + 0.6
-    x = nmos(x, y, 8, 1, 2, ["VSS", "ts", "VSS"], "VBN", drains, gates) + 0.6
-    x = nmos(x, y, 4, 1, 1, ["VSS", "pr"], "VBN", drains, gates) + 1.4
-    x = nmos(x, y, 2, 1, 1, ["ts", "INJP"], "SP", drains, gates) + 0.6
-    x = nmos(x, y, 2, 1, 1, ["INJN", "ts"], "SN", drains, gates) + 1.4
-    x = nmos(x, y, 0.5, 0.13, 1, ["VSS", "fastb"], "SERVO_FAST", drains, gates) + 0.6
-    drawing.ptap(x, y + 1, drains)
-    right = max(right, x + 1.0)
-
-    # PMOS ROW
-    # The mirror for the common-mode return with its diode in the middle, then the fast-mode switches and
-    # the hold switch, all in one well tied to VDD.
-    y = 30.0
-    gates = drawing.channel("pmos_gates", y - CHANNEL_GAP, ["pr", "fastb", "RX_EN"], -1)
-    drains = drawing.channel("pmos_drains", y + 8 + 1.0,
-                             ["VDD", "pr", "INJP", "INJN", "o2p", "o2n", "xfp", "xfn", "SP", "SN"], 1)
-    drawing.ntap(-1.8, y + 1, drains)
-    x = 0.0
-    x = pmos(x, y, 8, 1, 1, ["INJP", "VDD"], "pr", drains, gates) + 0.6
-    x = pmos(x, y, 8, 1, 1, ["VDD", "pr"], "pr", drains, gates) + 0.6
-    x = pmos(x, y, 8, 1, 1, ["INJN", "VDD"], "pr", drains, gates) + 1.4
-    x = pmos(x, y, 1, 0.13, 1, ["xfp", "o2p"], "fastb", drains, gates) + 0.6
-    x = pmos(x, y, 1, 0.13, 1, ["o2n", "xfn"], "fastb", drains, gates) + 0.6
-    x = pmos(x, y, 1, 0.13, 1, ["SP", "SN"], "RX_EN", drains, gates) + 0.6
-    drawing.ntap(x, y + 1, drains)
-    drawing.box(NWELL, -2.4, y - 0.6, x + 1.6, y + 8.6)
-    right = max(right, x + 2.0)
-
-    # TRUNKS
-    trunk_x = {net: snap(right + 1.0 + TRACK_PITCH * index) for index, net in enumerate(TRUNKS)}
-    x = snap(right + 1.0 + TRACK_PITCH * len(TRUNKS) + 1.5)
-
-    # RESISTOR BANK
-    # Every resistor stands upright with its terminals at the bottom. The stage loads are two segments
-    # each, in the order A B B A for each stage; the outer segments are joined on Metal2 over the inner
-    # ones.
-    y = -4.5
-    bank = drawing.channel("bank", y - CHANNEL_GAP,
-                           ["VSS", "VDD", "o1p", "o1n", "o2p", "o2n", "OUTP", "OUTN", "SP", "SN", "fastb", "xfp", "xfn"], -1)
-    drawing.ptap(x - 2.4, y + 1, bank)
-    drawing.dummy_strip(x, y, 1, 63.5, bank)
-    loads = [(63.5, "o1p", "o1n"), (63.5, "o2p", "o2n"), (48, "OUTP", "OUTN")]
-    for length, positive, negative in loads:
-        pads = []
-        for index in range(4):
-            x += 2.0
-            pads.append(drawing.resistor("rppd", x, y, 1, length))
-        drawing.stub(bank, "VDD", *pads[0][0])
-        drawing.stub(bank, "VDD", *pads[1][0])
-        drawing.stub(bank, negative, *pads[2][0])
-        drawing.stub(bank, positive, *pads[3][0])
+        # Loads as A B B A, the outer segments joined on Metal2 over the inner ones
+        segment = LOAD_LENGTHS[index + 1] / 2
+        drawing.dummy_strip(x + 5.53, LOAD_BASE, 1, segment, drains)
+        pads = [drawing.resistor("rppd", x + 7.53 + 2.0 * position, LOAD_BASE, 1, segment) for position in range(4)]
+        drawing.dummy_strip(x + 15.53, LOAD_BASE, 1, segment, drains)
+        drawing.stub(drains, "VDD", *pads[0][0])
+        drawing.stub(drains, "VDD", *pads[1][0])
+        drawing.stub(drains, drain_b, *pads[2][0])
+        drawing.stub(drains, drain_a, *pads[3][0])
         drawing.strap1(pads[1][1], pads[2][1], 1)
         drawing.strap2(pads[0][1], pads[3][1])
-    x += 2.0
-    drawing.dummy_strip(x, y, 1, 48, bank)
+    right = 2 * STAGE_PITCH + 17.2
+    drawing.ptap(right, 2.0, drains)
+    drawing.rail(gates, "VSS", LEFT_EDGE, right)
+    drawing.rail(bias, "VSS", LEFT_EDGE, right)
+    drawing.rail(bias, "VBN", LEFT_EDGE, right)
 
-    # Servo resistors and the pull-up of the inverted fast-mode control, folded by the PCell itself so that
-    # each stays one device: four legs and two legs
-    x += 3.0
-    for names in (("OUTP", "SP"), ("SN", "OUTN")):
-        drawing.pcell("rhigh", {"w": "0.5u", "l": "73.49u", "b": 3, "ps": "0.18u"}, x, y)
-        drawing.stub(bank, names[0], x + 0.25, y - 0.28)
-        drawing.stub(bank, names[1], x + 2.29, y - 0.30)
-        x += 4.0
-    drawing.pcell("rhigh", {"w": "0.5u", "l": "84.66u", "b": 1, "ps": "0.18u"}, x, y)
-    drawing.stub(bank, "VDD", x + 0.25, y - 0.28)
-    drawing.stub(bank, "fastb", x + 0.93, y - 0.28)
+    # SERVO BANK
+    # The servo resistors and the pull-up of the inverted fast-mode control are folded by the PCell itself,
+    # so that each stays one device: four legs and two legs. The positive servo resistor is mirrored, so
+    # both output tracks end between the two and both cross the SP stub alone.
+    bank = drawing.channel("bank", {"SP": 6.0, "SN": 5.4, "VSS": 4.8, "fastb": 4.2, "xfp": 3.6, "xfn": 3.0},
+                           local=["VSS"])
+    servo = {"w": "0.5u", "l": f"{SERVO_LENGTH}u", "b": 3, "ps": "0.18u"}
+    x = right + 4.84
+    drawing.pcell("rhigh", servo, x, LOAD_BASE, mirror=True)
+    drawing.stub(drains, "OUTP", x - 0.25, LOAD_BASE - 0.28)
+    drawing.stub(bank, "SP", x - 2.29, LOAD_BASE - 0.30)
+    x += 1.46
+    drawing.pcell("rhigh", servo, x, LOAD_BASE)
+    drawing.stub(drains, "OUTN", x + 0.25, LOAD_BASE - 0.28)
+    drawing.stub(bank, "SN", x + 2.29, LOAD_BASE - 0.30)
+    x += 4.0
+    drawing.pcell("rhigh", {"w": "0.5u", "l": f"{PULLUP_LENGTH}u", "b": 1, "ps": "0.18u"}, x, LOAD_BASE)
+    drawing.stub(drains, "VDD", x + 0.25, LOAD_BASE - 0.28)
+    drawing.stub(bank, "fastb", x + 0.93, LOAD_BASE - 0.28)
     x += 1.2
 
     # Fast-mode resistors, whose top ends turn down beside them
     for names in (("xfp", "SP"), ("xfn", "SN")):
         x += 2.0
-        bottom, top = drawing.resistor("rhigh", x, y, 0.5, 3.6)
+        bottom, top = drawing.resistor("rhigh", x, LOAD_BASE, 0.5, FAST_LENGTH)
         drawing.stub(bank, names[0], *bottom)
         turn = snap(top[0] + 0.75)
         drawing.box(METAL1, top[0] - 0.23, top[1] - 0.13, turn + 0.17, top[1] + 0.13)
         drawing.stub(bank, names[1], turn, top[1])
-    drawing.ptap(x + 2.0, y + 1, bank)
+    drawing.tie(drains, bank, "VSS", right + 1.4)
+    drawing.rail(drains, "VSS", right, TRUNKS["SN"])
+    drawing.rail(bank, "VSS", right + 1.4, TRUNKS["SN"])
+
+    # PMOS ROW
+    # Mirror of the common-mode return, then the fast-mode switches under the second stage's trunks and
+    # the hold switch, in one well tied to VDD. The mixer-load nets and the second stage's outputs use the
+    # same two tracks, 30 um apart.
+    y = -17.8
+    drains = drawing.channel("pmos_drains", {
+        "VDD": -4.8, "pr": -5.4, "SP": -5.4, "SN": -6.0, "VSS": -6.6, "xfp": -7.2, "xfn": -7.8,
+        "INJP": -8.4, "o2p": -8.4, "INJN": -9.0, "o2n": -9.0,
+    })
+    gates = drawing.channel("pmos_gates", {"pr": y - 1.5, "fastb": y - 2.1, "RX_EN": y - 2.7})
+    drawing.ntap(-1.8, y + 1, drains)
+    x = 0.0
+    x = pmos(x, y, 8, 1, 1, ["INJP", "VDD"], "pr", drains, gates) + 0.6
+    x = pmos(x, y, 8, 1, 1, ["VDD", "pr"], "pr", drains, gates) + 0.6
+    pmos(x, y, 8, 1, 1, ["VDD", "INJN"], "pr", drains, gates)
+    x = TRUNKS["o2p"] - 0.66
+    x = pmos(x, y + 7, 1, 0.13, 1, ["xfp", "o2p"], "fastb", drains, gates) + 0.6
+    x = pmos(x, y + 7, 1, 0.13, 1, ["o2n", "xfn"], "fastb", drains, gates) + 0.6
+    x = pmos(x, y + 7, 1, 0.13, 1, ["SP", "SN"], "RX_EN", drains, gates) + 0.6
+    drawing.ntap(x, y + 1, drains)
+    drawing.box(NWELL, -2.4, y - 0.6, x + 1.6, y + 8.6)
+    drawing.rail(drains, "VSS", LEFT_EDGE, TRUNKS["SN"])
+    drawing.rail(drains, "VDD", LEFT_EDGE, TRUNKS["SN"])
+
+    # NMOS ROW
+    # The injection pair under the mirror, with the common-mode return's sink centred between its halves
+    # and the injection sink's two fingers outside them, so that pr and VBN meet INJP and INJN alike
+    y = -28.6
+    drains = drawing.channel("nmos_drains", {
+        "VSS": -21.4, "fastb": -22.0, "pr": -22.6, "INJP": -23.2, "INJN": -23.2, "ts": -23.8,
+    })
+    gates = drawing.channel("nmos_gates", {
+        "SERVO_FAST": y - 1.5, "VBN": y - 2.1, "VSS": y - 2.7, "SP": y - 3.3, "SN": y - 3.9,
+    })
+    drawing.ptap(-5.0, y + 1, drains)
+    x = TRUNKS["INJP"] - 1.53 - 2.36
+    x = nmos(x, y, 4, 1, 1, ["VSS", "ts"], "VBN", drains, gates) + 0.6
+    x = nmos(x, y + 2, 2, 1, 1, ["ts", "INJP"], "SP", drains, gates) + 1.53
+    x = nmos(x, y, 4, 1, 1, ["VSS", "pr"], "VBN", drains, gates) + 1.53
+    x = nmos(x, y + 2, 2, 1, 1, ["INJN", "ts"], "SN", drains, gates) + 0.6
+    x = nmos(x, y, 4, 1, 1, ["ts", "VSS"], "VBN", drains, gates) + 0.6
+    x = nmos(x, y + 3.5, 0.5, 0.13, 1, ["VSS", "fastb"], "SERVO_FAST", drains, gates) + 0.6
+    drawing.ptap(x, y + 1, drains)
+    drawing.rail(gates, "VSS", LEFT_EDGE, x + 1.0)
 
     # SERVO CAPACITOR
     # Four 41 um units in a two by two array: A (top plate SP) on one diagonal and B (top plate SN) on
     # the other, so each node carries two bottom plates, as in the schematic. Each unit's plates leave on
-    # Metal5 and TopMetal1 towards the nearer of two channels, below and above the array.
-    x = snap(x + 6.0)
+    # Metal5 and TopMetal1 towards the nearer of two channels, the NMOS row's gate channel below the array
+    # and one above it.
+    x = 80.0
     unit = 41.0
     pitch = 43.0
-    bottom_row = y + 1.0
-    above = drawing.channel("capacitor", bottom_row + pitch + unit + 4.0, ["SP", "SN"], 1, trunked=False)
-    links = {"SP": snap(x - 3.0), "SN": snap(x - 2.2)}
-    for net, link in links.items():
-        bank.reach.setdefault(net, []).append(link)
-        above.reach.setdefault(net, []).append(link)
-        lower, upper = bank.tracks[net], above.tracks[net]
-        drawing.via("Metal3", "Metal4", link, lower)
-        drawing.via("Metal3", "Metal4", link, upper)
-        drawing.box(METAL4, link - TRUNK_WIDTH / 2, lower - 0.15, link + TRUNK_WIDTH / 2, upper + 0.15)
+    bottom_row = y + 1.1
+    above = drawing.channel("capacitor", {"SP": bottom_row + pitch + unit + 4.0, "SN": bottom_row + pitch + unit + 4.6})
     for column in range(2):
         for row in range(2):
             top_net, bottom_net = ("SP", "SN") if column == row else ("SN", "SP")
             ux = x + column * pitch
             uy = bottom_row + row * pitch
             drawing.pcell("cmim", {"w": f"{unit}u", "l": f"{unit}u"}, ux, uy)
-            channel = bank if row == 0 else above
+            channel = gates if row == 0 else above
             side = -1 if row == 0 else 1
             edge = uy if row == 0 else uy + unit
 
@@ -342,7 +380,16 @@ def draw(path):
             drawing.via("Metal3", "Metal5", top_x, track)
             channel.reach.setdefault(top_net, []).append(top_x)
 
-    drawing.route(trunk_x, -4.0, PORTS)
+    # PORTS
+    # Each port is labelled on its Metal3 track, the inputs and controls at the left edge
+    labels = {
+        "INP": ("stage_gates", LEFT_EDGE), "INN": ("stage_gates", LEFT_EDGE),
+        "OUTP": ("stage_drains", right), "OUTN": ("stage_drains", right),
+        "VSS": ("stage_drains", LEFT_EDGE), "VDD": ("stage_drains", LEFT_EDGE), "VBN": ("stage_bias", LEFT_EDGE),
+        "INJP": ("nmos_drains", TRUNKS["INJP"]), "INJN": ("nmos_drains", TRUNKS["INJN"]),
+        "RX_EN": ("pmos_gates", LEFT_EDGE), "SERVO_FAST": ("nmos_gates", LEFT_EDGE),
+    }
+    drawing.route(TRUNKS, labels)
     drawing.write(path)
 
 

@@ -17,7 +17,7 @@ module subtank_ctrl (
   // BIAS_EN rises at cycle 2 (0.1 us) and every bias loop has started within 0.55 us
   // of it (bias_start bench). The servo runs fast from cycle FastStart until FastEnd, which leaves room
   // after the bias block's precharge pulse, the latest analog event of the start
-  // (it ends about 1.1 us after the pin at ss_cold). READY waits for the slowest
+  // (it ends about 1.05 us after the pin at ss_cold). READY waits for the slowest
   // settling of the start-up bench over corners and mismatch, with margin.
   localparam logic [5:0] SyncCycle  = 6'd1;   // edge at which the synchronised enable rises
   localparam logic [5:0] FastStart  = 6'd6;   // 0.3 us

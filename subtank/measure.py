@@ -117,6 +117,19 @@ def settle_time(time, values, start, final, band):
     return time[last] + share * (time[last + 1] - time[last]) - start
 
 
+def fall_time(time, values, start, level, name):
+    """Time from `start` to the last fall of a logic signal through `level`."""
+    after = time >= start
+    if not np.any(values[after] > level):
+        raise MeasureError(f"{name} never rises above {level:.4g} V after the enable pin")
+    if values[-1] > level:
+        raise MeasureError(f"{name} is still high at the end of the data ({time[-1]} s)")
+
+    last = np.flatnonzero(after & (values > level))[-1]
+    share = (level - values[last]) / (values[last + 1] - values[last])
+    return time[last] + share * (time[last + 1] - time[last]) - start
+
+
 # MODES
 
 def rf_run(path, tone, args):
@@ -140,24 +153,34 @@ def rf_run(path, tone, args):
 
 def measure_rf(args):
     gain, if_amplitude, offset = rf_run(os.path.join(args.dir, "rf_sel.txt"), args.tone, args)
-    gain_other, _, _ = rf_run(os.path.join(args.dir, "rf_oth.txt"), args.other, args)
-    return {
-        "gain_db": gain,
-        "gain_other_db": gain_other,
-        "rejection_db": gain - gain_other,
-        "if_mv": if_amplitude * 1e3,
-        "dc_mv": offset * 1e3,
-    }
+    figures = {"gain_db": gain}
+    if args.other is not None:
+        gain_other, _, _ = rf_run(os.path.join(args.dir, "rf_oth.txt"), args.other, args)
+        figures.update(gain_other_db=gain_other, rejection_db=gain - gain_other)
+    figures.update(if_mv=if_amplitude * 1e3, dc_mv=offset * 1e3)
+    return figures
 
 
 def measure_settle(args):
     path = os.path.join(args.dir, args.file)
-    columns = read_columns(path, ("time", "det"))
+    columns = read_columns(path, ("time", "det", "pre", "fast", "vdd"))
     time, detector = columns["time"], columns["det"]
 
     final = mean(*last_window(time, detector, FINAL_WINDOW, path))
     settle = settle_time(time, detector, args.enable, final, args.band)
-    return {"settle_us": settle * 1e6, "final_mv": final * 1e3}
+
+    # PRE ORDER
+    # The step on the tanks and the detector outputs when PRE falls must come while the servo is still fast.
+    level = 0.5 * np.max(columns["vdd"])
+    pre_fall = fall_time(time, columns["pre"], args.enable, level, "PRE")
+    fast_end = fall_time(time, columns["fast"], args.enable, level, "SERVO_FAST")
+    if pre_fall > fast_end:
+        raise MeasureError(f"{path}: PRE falls {pre_fall * 1e6:.4g} us after the enable pin, "
+                           f"{(pre_fall - fast_end) * 1e9:.3g} ns after the servo's fast mode ends "
+                           f"({fast_end * 1e6:.4g} us)")
+
+    return {"settle_us": settle * 1e6, "final_mv": final * 1e3,
+            "pre_fall_us": pre_fall * 1e6, "fast_end_us": fast_end * 1e6}
 
 
 def parse_bits(text):
@@ -213,7 +236,7 @@ def parse(argv):
 
     rf = modes.add_parser("rf", help="gain and channel rejection")
     rf.add_argument("--tone", type=float, required=True, help="selected channel, Hz")
-    rf.add_argument("--other", type=float, required=True, help="other channel, Hz")
+    rf.add_argument("--other", type=float, help="other channel, Hz; without it the gain alone")
     rf.add_argument("--if", dest="intermediate", type=float, default=30e6, help="IF, Hz")
     rf.add_argument("--window", type=float, default=300e-9, help="s")
     rf.add_argument("--dir", default=argparse.SUPPRESS)

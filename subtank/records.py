@@ -13,6 +13,7 @@ import re
 import subprocess
 import sys
 import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -198,13 +199,14 @@ def crossing_table(bench, figures, crossings, limits):
 
 
 def record_crossings():
-    """Shortest bench of each block at the corner crossings that the three locked corners leave out."""
+    """Shortest bench of each block, and the gain benches, at the corner crossings that the three locked corners leave out."""
     benches = {
         "bias": ["bias_start"],
         "lna": ["lna_ac"],
         "mixer and detector": ["if_block"],
         "ifchain": ["servo", "offset"],
     }
+    receiver = ["rf_ch1", "rf_ch2"]
     limits = {
         "bias_start.start_us": Limit("row bias_start", high=2),
         "lna_ac.rej1_db": Limit("row rejection_ch1", low=30),
@@ -214,14 +216,27 @@ def record_crossings():
         "servo.hp_corner_khz": Limit("row servo_corner", low=200, high=1000),
         "servo.phase_margin_deg": Limit("row servo_stability", low=60),
         "offset.offset_mv": Limit("row if_offset", high=2),
+        "rf_ch1.gain_db": Limit("design aim, 1.5 dB above row gain_ch1", low=46.5),
+        "rf_ch2.gain_db": Limit("design aim, 1.5 dB above row gain_ch2", low=46.5),
+        "rf_ch1.rejection_db": Limit("row rejection_ch1", low=30),
+        "rf_ch2.rejection_db": Limit("row rejection_ch2", low=30),
     }
 
     config = "bench/crossings/subtank.toml"
     corners = tomllib.loads((ROOT / config).read_text())["corner"]
     crossings = [corner["name"] for corner in corners]
     names = [bench for group in benches.values() for bench in group]
-    figures, command, output = simulate(config, names, crossings, "record", folder="build/crossings",
-                                        options=["-j", "2", "--schematic"])
+    # The gain benches hold the extracted IF chain, as in the rows, and take about a quarter of an hour
+    # of CPU each, so they run beside the block benches
+    with ThreadPoolExecutor(2) as pool:
+        blocks = pool.submit(simulate, config, names, crossings, "record", folder="build/crossings",
+                             options=["-j", "2", "--schematic"])
+        gains = pool.submit(simulate, config, receiver, crossings, "rf", folder="build/crossings",
+                            options=["-j", "10"])
+        figures, command, output = blocks.result()
+        gain_figures, gain_command, gain_output = gains.result()
+    figures.update(gain_figures)
+    output += "\n" + gain_output
 
     # FIGURES THAT WERE PRINTED BUT NOT READ
     for line in output.splitlines():
@@ -232,10 +247,11 @@ def record_crossings():
 
     lines = [
         "We ran the shortest testbench of each block once at the crossings of the corner ranges that the "
-        "three locked corners leave out. The figures come from the schematic netlists. They are not a "
-        "sign-off and were run outside CI.",
+        "three locked corners leave out, and then the gain and rejection benches of both channels. The "
+        "block figures come from the schematic netlists, the gain figures from the schematic with the "
+        "extracted IF chain, as in the rows. They are not a sign-off and were run outside CI.",
         "",
-        f"Command: `{command}`.",
+        f"Commands: `{command}` and `{gain_command}`.",
         "",
         "| Crossing | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | HBT |",
         "|---|---|---|---|---|---|---|",
@@ -246,7 +262,7 @@ def record_crossings():
         "samples of offset or the normal and fast modes of servo. Its worse end is judged against the limit.",
     ]
     misses = []
-    for block, group in benches.items():
+    for block, group in [*benches.items(), ("receiver", receiver)]:
         for bench in group:
             table, missed = crossing_table(bench, figures, crossings, limits)
             lines += ["", f"## {block}: {bench}", "", *table]
@@ -382,10 +398,6 @@ def record_ci():
     costs, silent = ci_costs(ROOT / "build" / "signoff" / "subtank" / "spec")
     longest = sorted(costs.items(), key=lambda item: item[1][0], reverse=True)[:5]
     total = sum(cost[0] for cost in costs.values())
-    spec = ROOT / "build" / "signoff" / "subtank" / "spec"
-    priority = sorted({line.split(":", 1)[1].strip() for log in spec.glob("*/*/run.log")
-                       for line in log.read_text(errors="replace").splitlines()
-                       if line.startswith("raise_priority.sh:")})
     rows = [f"| {bench} | {name} | {cpu / 60:.1f} | {points:,} | {wall / 60:.1f} |"
             for (bench, name), (cpu, points, wall) in longest]
     write("ci", "CI time", [
@@ -393,7 +405,7 @@ def record_ci():
         " then `make signoff`: the IF chain's own configuration (DRC, LVS, extraction, its row and its layout fault,"
         " under a minute), then the receiver's configuration over every locked row at the three corners, and its"
         " planted faults. `make signoff` starts every run of the receiver at once (`-j 96`), so that no run waits for a"
-        " slot, and the wakeup run, the longest, raises its own scheduling priority (bench/raise_priority.sh).",
+        " slot.",
         "",
         "The benches with RF through a tank use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes)"
         " maximum step, which is never coarsened, and their LO is a behavioural source, which sets no breakpoints"
@@ -423,7 +435,6 @@ def record_ci():
         *rows,
         "",
         f"CPU time of all {len(costs)} runs that report it: {total / 60:.0f} minutes.",
-        "Priority of the wakeup run (bench/raise_priority.sh): " + ("; ".join(priority) if priority else "not reported") + ".",
         "Runs that report no CPU time (command benches, decks without the report, or runs stopped at their time-out): "
         + (", ".join(silent) if silent else "none") + ".",
     ])

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "startup"
 FIGURE = re.compile(r"^[a-z_]+ = -?[0-9.]+(e[+-]?[0-9]+)?$")
 
 CHANNEL1 = 2.41e9
@@ -130,10 +131,29 @@ def test_rf_missing_column(tmp_path):
     fails(run(tmp_path, *args), "no column ifd")
 
 
+def test_rf_selected_tone_alone(tmp_path):
+    args = make_rf(tmp_path)[:3]
+    (tmp_path / "rf_oth.txt").unlink()
+    values = figures(run(tmp_path, *args))
+    assert values["gain_db"] == pytest.approx(20 * math.log10(200), abs=0.01)
+    assert "rejection_db" not in values and "gain_other_db" not in values
+
+
+def test_rf_selected_tone_alone_still_needs_its_run(tmp_path):
+    args = make_rf(tmp_path, step=20e-12)[:3]
+    (tmp_path / "rf_sel.txt").unlink()
+    fails(run(tmp_path, *args), "rf_sel.txt does not exist")
+
+
 # SETTLE
 
-def write_settle(path, time, det):
-    write(path, ("time", "det"), time, det)
+def write_settle(path, time, det, pre=(0.1, 0.3), fast=(0.2, 0.4), supply=1.2):
+    """Detector output, with PRE and SERVO_FAST high over the given shares of the run."""
+    def pulse(share):
+        return np.where((time > share[0] * time[-1]) & (time < share[1] * time[-1]), supply, 0.0)
+
+    write(path, ("time", "det", "pre", "fast", "vdd"), time, det, pulse(pre), pulse(fast),
+          np.full_like(time, supply))
 
 
 def exponential(time, enable, final, tau):
@@ -197,6 +217,37 @@ def test_settle_enable_outside_data(tmp_path):
     time = grid(2e-6, 2e-9, 9)
     write_settle(tmp_path / "startup.txt", time, exponential(time, 0.1e-6, 0.3, 0.1e-6))
     fails(run(tmp_path, "settle", "--enable", "3e-6"), "outside the data")
+
+
+def test_settle_pre_falls_before_fast_mode_ends():
+    values = figures(run(CASES / "pre_first", "settle", "--enable", "0.1e-6"))
+    assert values["pre_fall_us"] == pytest.approx(1.055, abs=1e-6)
+    assert values["fast_end_us"] == pytest.approx(1.205, abs=1e-6)
+    assert values["settle_us"] == pytest.approx(0.2 * math.log(0.22 / 0.003), abs=2e-3)
+
+
+def test_settle_pre_falls_after_fast_mode_ends():
+    fails(run(CASES / "pre_late", "settle", "--enable", "0.1e-6"),
+          "PRE falls 1.305 us after the enable pin, 100 ns after the servo's fast mode ends (1.205 us)")
+
+
+@pytest.mark.parametrize("pre, fast, words", [
+    ((0.1, 1.1), (0.2, 0.4), "PRE is still high at the end"),
+    ((0.1, 0.3), (0.2, 1.1), "SERVO_FAST is still high at the end"),
+    ((1.1, 1.2), (0.2, 0.4), "PRE never rises"),
+    ((0.1, 0.3), (0.0, 0.0), "SERVO_FAST never rises"),
+])
+def test_settle_pre_or_fast_without_a_fall(tmp_path, pre, fast, words):
+    time = grid(12e-6, 2e-9, 11)
+    write_settle(tmp_path / "startup.txt", time, exponential(time, 0.1e-6, 0.3, 0.5e-6),
+                 pre=pre, fast=fast)
+    fails(run(tmp_path, "settle", "--enable", "0.1e-6"), words)
+
+
+def test_settle_without_pre_fails(tmp_path):
+    time = grid(12e-6, 2e-9, 12)
+    write(tmp_path / "startup.txt", ("time", "det"), time, exponential(time, 0.1e-6, 0.3, 0.5e-6))
+    fails(run(tmp_path, "settle", "--enable", "0.1e-6"), "no column pre, fast, vdd")
 
 
 # EYE

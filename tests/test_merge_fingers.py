@@ -20,23 +20,30 @@ def parameters(fields):
 
 
 # PARALLEL FINGERS
-def test_three_fingers_become_one_device():
+def test_three_fingers_become_three_copies_of_one():
     merged = devices(merge_fingers.merge(CASE))
     tail = parameters(merged["X0"])
     assert merged["X0"][1:6] == ["S", "G", "D", "B", "sg13_lv_nmos"]
-    assert tail["ng"] == "3"
-    assert float(tail["w"]) == pytest.approx(12e-6)
+    assert (tail["ng"], tail["m"]) == ("1", "3")
+    assert float(tail["w"]) == pytest.approx(4e-6)
     assert tail["l"] == "1u"
     assert "X1" not in merged and "X2" not in merged
 
 
-def test_junctions_follow_the_first_fingers_drain():
+def test_each_copy_carries_the_mean_junctions():
     # X0 has its drain on S; X1 is turned round, so its source area counts on the S side
     tail = parameters(devices(merge_fingers.merge(CASE))["X0"])
-    assert float(tail["ad"]) == pytest.approx((1.36 + 0.76 + 0.76) * 1e-12)
-    assert float(tail["as"]) == pytest.approx((0.76 + 0.5 + 1.36) * 1e-12)
-    assert float(tail["pd"]) == pytest.approx((8.68 + 4.38 + 4.38) * 1e-6)
-    assert float(tail["ps"]) == pytest.approx((4.38 + 3.2 + 8.68) * 1e-6)
+    assert float(tail["ad"]) == pytest.approx((1.36 + 0.76 + 0.76) * 1e-12 / 3)
+    assert float(tail["as"]) == pytest.approx((0.76 + 0.5 + 1.36) * 1e-12 / 3)
+    assert float(tail["pd"]) == pytest.approx((8.68 + 4.38 + 4.38) * 1e-6 / 3)
+    assert float(tail["ps"]) == pytest.approx((4.38 + 3.2 + 8.68) * 1e-6 / 3)
+
+
+def test_copies_keep_the_drawn_totals():
+    tail = parameters(devices(merge_fingers.merge(CASE))["X0"])
+    copies = int(tail["m"])
+    assert copies * float(tail["w"]) == pytest.approx(12e-6)
+    assert copies * float(tail["ad"]) + copies * float(tail["as"]) == pytest.approx((2.88 + 2.62) * 1e-12)
 
 
 def test_other_gate_or_width_stays_apart():
@@ -48,8 +55,15 @@ def test_other_gate_or_width_stays_apart():
 def test_counted_fingers_add_up():
     text = CASE.replace("w=4u l=1u pre_layout=0\nX1", "w=8u l=1u ng=2 pre_layout=0\nX1", 1)
     tail = parameters(devices(merge_fingers.merge(text))["X0"])
-    assert tail["ng"] == "4"
-    assert float(tail["w"]) == pytest.approx(16e-6)
+    assert (tail["ng"], tail["m"]) == ("1", "4")
+    assert float(tail["w"]) == pytest.approx(4e-6)
+
+
+def test_multiplied_fingers_add_up():
+    text = CASE.replace("w=4u l=1u pre_layout=0\nX1", "w=4u l=1u m=2 pre_layout=0\nX1", 1)
+    tail = parameters(devices(merge_fingers.merge(text))["X0"])
+    assert tail["m"] == "4"
+    assert "m=2" not in " ".join(devices(merge_fingers.merge(text))["X0"])
 
 
 def test_other_lines_are_kept_and_devices_stay_inside():

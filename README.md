@@ -80,12 +80,12 @@ Other targets:
 | `make sim BENCH=rf_ch1 CORNER=ss_cold` | one bench at one corner |
 | `make ber CORNER=tt` | the model's block simulations at one corner; prints the bit-error curve and draws `build/ber/ber_curve.png` (about 6 minutes, with its transient beside its short decks) |
 | `make datasheet` | the datasheet's results table (also in this README) and its plots, from the run folders of the last `make signoff` |
-| `make layout` | draws the IF chain (`build/layout/ifchain.gds`), extracts it and merges its parallel fingers (`build/layout/ifchain_merged.spice`) |
+| `make layout` | draws the IF chain (`build/layout/ifchain.gds`), extracts it and writes each set of parallel fingers as m copies of one finger (`build/layout/ifchain_merged.spice`) |
 | `make layout-picture` | the layout picture `doc/ifchain_layout.png`, from the GDS |
 | `make packet` | the whole receiver with its logic at tt: channel 1 bits, a channel change at the pins, channel 2 bits (about two hours of one core, outside CI) |
 | `make logic` | the RTL benches in Icarus |
 | `make record-bias`, `make record-mixer`, `make record-tank`, `make record-step` | the design-review records in `doc/records/` |
-| `make record-crossings` | the shortest bench of each block at the four corner crossings, from `bench/crossings/subtank.toml` |
+| `make record-crossings` | the shortest bench of each block, and rf_ch1 and rf_ch2 on the extracted IF chain, at the five corner crossings of `bench/crossings/subtank.toml` (about half an hour of the whole machine, outside CI) |
 | `make record-ci` | the CI record `doc/records/ci.md`, from the run folders and the wall time that the last `.ci/run` left in this tree |
 
 ## Layout of the project

@@ -6,7 +6,7 @@ Subtank is a two-channel 2.4 GHz on-off-keying receiver front end on IHP SG13G2,
 
 We bias the RF blocks for transconductance rather than current. The LNA input device and its cascode take their bias from a constant-gm loop of their own fingers in the bias block, and the mixer transconductor from a loop of its own fingers inside the mixer. Each loop has an rppd resistor that matches the loads. A beta-multiplier reference biases the IF chain and the detector. After BIAS_EN a precharge pulse diode-connects both LNA loads for about 0.5 us, so their 29 pF gate capacitors reach their levels well before READY.
 
-The IF chain with its servo is the drawn core of the receiver. Its input pairs are placed in common centroid, its load resistors are interdigitated with dummies at both ends, and the servo capacitor is a two by two array of MIM units. Every port is labelled on Metal3 at the left edge. The IF chain's own sign-off checks the layout with the kit's KLayout DRC deck and by LVS against its schematic, and every bench that holds the IF chain simulates its C-only extraction.
+The IF chain with its servo is the drawn core of the receiver. Each stage's input pair is placed in common centroid with its load resistors standing right above it, interdigitated with dummies at both ends, and every pair of output tracks runs between two supply tracks, so no coupling to another signal net lands on one half only. The servo capacitor is a two by two array of MIM units. Every port is labelled on Metal3 at the left edge. The IF chain's own sign-off checks the layout with the kit's KLayout DRC deck and by LVS against its schematic, and every bench that holds the IF chain simulates its C-only extraction.
 
 A small synchronous controller, `subtank_ctrl`, runs on the sensor chip's 20 MHz clock and sequences the blocks. Its outputs reach the analog top through one kit `sg13g2_buf_1` each.
 
@@ -76,7 +76,7 @@ A channel change at the pins is taken only when two successive synchronised samp
 The table below is written by `make datasheet` from the run folders of the last `make signoff`, and the line under it names that run. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives). A row with mismatch samples gives its worst sample, or its range where it has no limit. The source column says where each figure comes from:
 
 - model: the Python error-and-noise model, fed by block simulations at the same corner.
-- schematic with the extracted IF chain: Magic's C-only extraction of the drawn IF chain with its parallel fingers merged, and every other block as its schematic with estimated wire loads.
+- schematic with the extracted IF chain: Magic's C-only extraction of the drawn IF chain with each set of parallel fingers written as m copies of one finger, and every other block as its schematic with estimated wire loads.
 - schematic: the schematics with estimated wire loads.
 - logic and flow: the RTL benches in Icarus, and the control block through the OpenROAD flow on ihp-sg13g2 at its slow and fast corners.
 

@@ -14,6 +14,10 @@ The old runs had not settled in their window: the tone was still building up in 
 
 Both gain_ch1 and rejection_ch1 read lower at 2 ps than at 1 ps, so the 2 ps figures that CI holds against the limits are below the finer ones. No row is read in its favour.
 
+## Rerun with the new IF chain
+
+`make record-step` on the working tree with the IF chain's new loads and drawing (2026-12-22) gave 54.120 dB at 2 ps against 54.406 dB at 1 ps for the gain, and 32.321 against 32.607 dB for the rejection, so both read 0.286 dB low. The cost record of that run reads 2.89 ms a point, because the crossings record ran beside it on every core.
+
 ## Not done
 
 The aim stays open in `signoff/pending` (step-halving). Two ways out were not taken in this revision:

@@ -6,7 +6,7 @@ Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out 
 
 | Time points | Newton iterations | Analysis time (s) | Per point (ms) |
 |---|---|---|---|
-| 350019 | 898139 | 589.0 | 1.683 |
+| 350019 | 876771 | 1012.5 | 2.893 |
 
-Gain in that run: 48.54 dB.
-Load average of the machine when the record was written: 2.0 on 8 cores; other runs sharing the cores lengthen the time per point.
+Gain in that run: 54.12 dB.
+Load average of the machine when the record was written: 6.0 on 8 cores; other runs sharing the cores lengthen the time per point.

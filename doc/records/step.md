@@ -6,8 +6,8 @@ Command: `signoff sim signoff/subtank.toml rf_ch1 rf_ch1_fine --corner tt --out 
 
 | Figure | 2 ps | 1 ps | Difference |
 |---|---|---|---|
-| gain_db | 48.542 | 48.825 | -0.283 |
-| gain_other_db | 18.230 | 18.164 | +0.066 |
-| rejection_db | 30.312 | 30.661 | -0.349 |
+| gain_db | 54.120 | 54.406 | -0.286 |
+| gain_other_db | 21.799 | 21.799 | +0.000 |
+| rejection_db | 32.321 | 32.607 | -0.286 |
 
 The gains agree within 0.2 dB: no.
