@@ -36,7 +36,7 @@ The plan was read against the specification before any circuit was drawn, and th
      - SERVO_FAST ended at 1.75 us while the bias may still be starting, so a die with offset settles late.
      - major
      - SERVO_FAST runs from cycle 6 to cycle 24 of the 20 MHz clock (0.3 to 1.2 us after the enable pin), after every bias loop has started (by 0.54 us after BIAS_EN at ss_cold) and after the precharge pulse PRE has fallen. The integrator is held at its common mode while RX_EN is low. The startup bench prints when PRE falls and when the fast mode ends, both from the enable pin, and fails if PRE falls later (1.04 and 1.21 us at ss_cold with the schematic IF chain, design note on PRE and the fast mode).
-     - startup_mismatch (ten samples at every corner), startup_ready_mismatch (ten samples at tt and at ss_cold), the PRE order check of every startup run and its unit tests, bias_start at every corner (at most 2 us), the RTL bench (tests/rtl) and ctrl_check for the cycles
+     - startup_mismatch (ten samples at tt), startup_ready_mismatch (ten samples at tt and at ss_cold), the PRE order check of every startup run and its unit tests, bias_start at every corner (at most 2 us), the RTL bench (tests/rtl) and ctrl_check for the cycles
    * - 6
      - With the LO static the switching pair amplifies its own mismatch four to six times, about 30 mV sigma at the IF input, and the servo rails.
      - major
@@ -145,7 +145,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R4.3
      - The gain rows missed at ss, 1.08 V, 70 C with worst-case passives (43.16 and 42.86 dB) and at ff, 1.32 V, 70 C with worst-case passives (45.02 and 44.58 dB). The 0.3 um IF pairs have an Early voltage under 1 V, so their drain conductance takes about 3 dB from each stage, more at low supply and high temperature.
      - blocking
-     - The loads take the larger drop wherever the next stage leaves room for it: stage 2 goes from 33 to 49 kOhm and stage 3 from 25 to 35 kOhm, while stage 1, whose gate sits only 0.16 V below VDD, keeps 33 kOhm. Longer pairs were tried and lost more in gm/Id and gate capacitance than they gained in output resistance. The servo resistors go from 1.0 to 1.33 MOhm to hold the servo corner, and the chain current is unchanged. With R4.1 and R4.2, rf_ch1 and rf_ch2 on the extraction give at least 48.63 dB at every crossing (49.01 and 48.63 dB at ss, 1.08 V, 70 C, the worst), and rf_ch1 gives 52.16 to 55.50 dB at the three corners (design note on the IF chain's gain at the crossings).
+     - The loads take the larger drop wherever the next stage leaves room for it: stage 2 goes from 33 to 49 kOhm and stage 3 from 25 to 35 kOhm, while stage 1, whose gate sits only 0.16 V below VDD, keeps 33 kOhm. Longer pairs were tried and lost more in gm/Id and gate capacitance than they gained in output resistance. The servo resistors go from 1.0 to 1.33 MOhm to hold the servo corner, and the chain current is unchanged. With R4.1 and R4.2, rf_ch1 and rf_ch2 on the extraction give at least 48.63 dB at every crossing (49.01 and 48.63 dB at ss, 1.08 V, 70 C, the worst), and the gain rows read 51.81 to 55.50 dB at the three corners in the CI run of revision b41c7ab (design note on the IF chain's gain at the crossings).
      - gain_ch1_hot and gain_ch2_hot (rf_ch1_gain and rf_ch2_gain at ss_cold and 70 C), the gain rows at every corner, ``make record-crossings``
    * - R4.5
      - The noise estimate froze the LO with LOP high and LON low, so the whole mixer tail flowed into one load and every IF stage limited. The post-mixer density at 30 MHz read 68 nV/sqrt(Hz) against 1.70 uV/sqrt(Hz) with the chain balanced, and the estimate read 14.62 dB at tt. The model would have inherited it.

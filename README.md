@@ -25,25 +25,25 @@ The table is written by `make datasheet` from the run folders of the last `make 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 48.54 | 46.04 | 50.61 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 48.17 | 45.71 | 50.45 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 30.31 | 30.91 | 30.96 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 44.54 | 45.31 | 45.09 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.65 |  |  | schematic with the extracted IF chain |
-| power (mW) | at most 0.6 | 0.2976 |  |  | schematic with the extracted IF chain |
-| if_offset (mV) | at most 2 | 1.141 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
-| if_offset_open (mV) | none, stretch | 0.4269 to 41.58 (30 samples) |  |  | schematic with the extracted IF chain |
-| servo_corner (kHz) | 200 to 1000 | 524.9 | 355.7 | 735.7 | schematic with the extracted IF chain |
-| servo_stability (deg) | at least 60 | 77.58 | 79.26 | 77.72 | schematic with the extracted IF chain |
-| startup (us) | at most 6 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
-| startup_mismatch (us) | at most 6 | 1.64 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.366 | 0.5462 | 0.344 | schematic |
+| gain_ch1 (dB) | at least 45 | 54.12 | 52.16 | 55.5 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 53.72 | 51.81 | 55.33 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 32.32 | 32.02 | 32.79 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 45.58 | 43.08 | 50.18 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 18.21 |  |  | schematic with the extracted IF chain |
+| power (mW) | at most 0.6 | 0.2958 |  |  | schematic with the extracted IF chain |
+| if_offset (mV) | at most 2 | 0.7525 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
+| if_offset_open (mV) | none, stretch | 1.086 to 47.38 (30 samples) |  |  | schematic with the extracted IF chain |
+| servo_corner (kHz) | 200 to 1000 | 591.5 | 417.1 | 792.3 | schematic with the extracted IF chain |
+| servo_stability (deg) | at least 60 | 78.92 | 80.32 | 79.18 | schematic with the extracted IF chain |
+| startup (us) | at most 6 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
+| startup_mismatch (us) | at most 6 | 1.541 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
+| bias_start (us) | at most 2 | 0.3709 | 0.5407 | 0.3436 | schematic |
 | tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
 | load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
-| burst_eye (mV) | at least 10 | 53.37 | 34.13 | 70.24 | schematic with the extracted IF chain |
-| wakeup_eye (mV) | at least 10 | 53.81 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.2736 | 0.1638 | 0.687 | model |
-| sensitivity (dBm) | at most -60, stretch | -70.4 | -68.77 | -70.68 | model |
+| burst_eye (mV) | at least 10 | 83.78 | 55.14 | 102.3 | schematic with the extracted IF chain |
+| wakeup_eye (mV) | at least 10 | 86.51 |  |  | schematic with the extracted IF chain |
+| model_gain (dB) | at most 1.5 | 0.7518 | 0.177 | 0.6265 | model |
+| sensitivity (dBm) | at most -60, stretch | -72.01 | -70.26 | -72.27 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
@@ -51,14 +51,18 @@ The table is written by `make datasheet` from the run folders of the last `make 
 | flow_routing | at most 0 | 0 |  |  | flow |
 | channel_change_settle (ns) | at most 500 | 28.32 | 390.8 | 29.93 | schematic |
 | lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
-| startup_ready (us) | at most 1.8 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
-| startup_ready_mismatch (us) | at most 1.8 | 1.64 (worst of 10 samples) | 1.367 (worst of 10 samples) |  | schematic with the extracted IF chain |
-| channel_change_ready (us) | at most 1.05 | 0 | 0.3076 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 48.82 | 46.21 | 49.92 | model |
+| startup_ready (us) | at most 1.8 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
+| startup_ready_mismatch (us) | at most 1.8 | 1.541 (worst of 10 samples) | 1.646 (worst of 10 samples) |  | schematic with the extracted IF chain |
+| channel_change_ready (us) | at most 1.05 | 0 | 0 | 0 | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 54.87 | 52.34 | 54.87 | model |
+| gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
+| gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
 
-From the `.ci/run` of revision 3572b3a on 2026-12-22, which took 51 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 <!-- results: end -->
+
+That CI run exited with status 2: every row passed, but the patches of two planted faults no longer applied to the changed layout script and mixer netlist. The rewritten patches were checked with `signoff run signoff/subtank.toml --only faults`.
 
 ## Set-up and use
 
@@ -69,9 +73,9 @@ make burst    # the receiver in its receive state, typical corner: bits 101 at -
 make test     # unit tests of the measurement, model, record and datasheet modules, and the RTL benches
 ```
 
-`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision 3572b3a the run at tt used 26 minutes of CPU with every core busy. A time point of the analog top cost 1.4 to 1.7 ms on that machine with a few runs beside it (cost record) and about 2.45 ms on the machine of earlier runs, so the run takes half an hour to three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
+`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision b41c7ab the run at tt used 26 minutes of CPU with every core busy. A time point of the analog top cost 1.4 to 1.7 ms on that machine with a few runs beside it (cost record) and about 2.45 ms on the machine of earlier runs, so the run takes half an hour to three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
 
-`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners, and CI runs exactly that after the unit tests. Both configurations ended in SIGNOFF PASS in the CI run of revision 3572b3a, the receiver's with its 28 rows met and its four planted faults caught, and the IF chain's with its layout fault caught. The release runs were tried on revision 903e396, which differs from 3572b3a in the gain decks' save list and in documents only: `signoff run signoff/ifchain.toml --release` and `signoff run signoff/subtank.toml --release` both ended in SIGNOFF PASS, the receiver's after 61 minutes with three runs by hand sharing the machine. The release bars judge the configuration's rows and faults. The design-review aims in `signoff/pending` are the project's own items, which no release run judges, and they stay open.
+`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners and the project's own rows, and CI runs exactly that after the unit tests. In the CI run of revision b41c7ab the IF chain's configuration ended in SIGNOFF PASS with its layout fault caught, and the receiver's 30 rows all passed, but two of its planted faults (servo_sign and mixer_load_decimal) could not be applied, because their patches still named the old layout script and the old comment marker of the mixer, so that run ended in SIGNOFF FAIL. The patches were rewritten for the present files and rerun with `signoff run signoff/subtank.toml --only faults`: both apply, servo_sign gives a phase margin of -99.7 to -101.1 degrees against the row's 60, and mixer_load_decimal a model chain gain of 31.8 to 37.7 dB against the row's 45, so both fail their rows as planted. That run had not ended its clean comparison runs when this revision was committed, so its verdict is not recorded here. The whole of CI has not been rerun on that revision. The release runs were last tried on revision 903e396, before the IF chain's redesign, where both ended in SIGNOFF PASS; they have not been tried on this revision. The design-review aims in `signoff/pending` are the project's own items, which no release run judges, and they stay open.
 
 Other targets:
 
@@ -85,7 +89,7 @@ Other targets:
 | `make packet` | the whole receiver with its logic at tt: channel 1 bits, a channel change at the pins, channel 2 bits (about two hours of one core, outside CI) |
 | `make logic` | the RTL benches in Icarus |
 | `make record-bias`, `make record-mixer`, `make record-tank`, `make record-step` | the design-review records in `doc/records/` |
-| `make record-crossings` | the shortest bench of each block, and rf_ch1 and rf_ch2 on the extracted IF chain, at the five corner crossings of `bench/crossings/subtank.toml` (about half an hour of the whole machine, outside CI) |
+| `make record-crossings` | the shortest bench of each block, and rf_ch1 and rf_ch2 on the extracted IF chain, at the five corner crossings of `bench/crossings/subtank.toml` (about 40 minutes of the whole machine, outside CI) |
 | `make record-ci` | the CI record `doc/records/ci.md`, from the run folders and the wall time that the last `.ci/run` left in this tree |
 
 ## Layout of the project
@@ -104,6 +108,6 @@ Other targets:
 
 ## Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints: the LNA's gm spread over the 10 % aim of the design review, channel 1 rejection at the crossing of slow transistors with best-case passives, and the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.28 and 0.35 dB lower at 2 ps than at 1 ps (design note on the step halving). The CI record (`doc/records/ci.md`) gives the wall time of the last CI run and its five longest benches. That run passed in 51 minutes, within the budget of 90 minutes, and its runs used 327 minutes of CPU. The machine was about twice as fast as that of the run of revision 50d2b37 (116 minutes, 840 minutes of CPU with the longer gain decks). On a machine as slow as that one the same benches took 105 to 110 minutes (CI runs of revision 8b1e872), because the wakeup run alone, whose stimulus its row sets, takes about 90 minutes of CPU there (design note on the CI run of the model).
+Everything that is not met is listed in `signoff/pending`, which CI prints: the LNA's gm spread over the 10 % aim of the design review, channel 1 rejection at two crossings of the operating range (26.98 dB by lna_ac and 29.18 dB by rf_ch1 at ss with best-case passives, 29.13 and 29.81 dB by rf_ch1 at ff, 1.32 V with worst-case passives at 0 C and 70 C, crossings record), and the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving). The CI record (`doc/records/ci.md`) gives the wall time of the last CI run and its five longest benches. That run took 68 minutes, within the budget of 90 minutes, and its runs used 361 minutes of CPU. The packet bench shared the machine with it for its first 36 minutes. The two new gain rows at ss, 1.08 V and 70 C add about 17 minutes of CPU. On a machine as slow as that of the CI runs of revision 8b1e872, where the same benches took 105 to 110 minutes, CI would pass 90 minutes, because the wakeup run alone takes about 90 minutes of CPU there (design note on the CI run of the model).
 
-Some rows are met with less than the 1.5 dB that the design aims to keep over gain and rejection limits: gain_ch1 and gain_ch2 at ss_cold (46.04 and 45.71 dB) and rejection_ch1 at every corner (30.31 to 30.96 dB). The rejection of channel 1 at tt is read about 1.2 dB low, because the IF chain's DC still drifts in the gain window (design note on the resonator start).
+The gain rows now hold 1.5 dB of margin at every corner and at every crossing of the crossings record: the lowest is 48.63 dB, on channel 2 at ss, 1.08 V and 70 C, which the rows gain_ch1_hot and gain_ch2_hot keep (they stand in the ss_cold column of the table, at 70 C). Channel 1 rejection holds the row with 2.0 to 2.8 dB at the three corners (32.02 to 32.79 dB) but misses it at the crossings above, which the next issue takes up.

@@ -86,25 +86,25 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 48.54 | 46.04 | 50.61 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 48.17 | 45.71 | 50.45 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 30.31 | 30.91 | 30.96 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 44.54 | 45.31 | 45.09 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.65 |  |  | schematic with the extracted IF chain |
-| power (mW) | at most 0.6 | 0.2976 |  |  | schematic with the extracted IF chain |
-| if_offset (mV) | at most 2 | 1.141 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
-| if_offset_open (mV) | none, stretch | 0.4269 to 41.58 (30 samples) |  |  | schematic with the extracted IF chain |
-| servo_corner (kHz) | 200 to 1000 | 524.9 | 355.7 | 735.7 | schematic with the extracted IF chain |
-| servo_stability (deg) | at least 60 | 77.58 | 79.26 | 77.72 | schematic with the extracted IF chain |
-| startup (us) | at most 6 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
-| startup_mismatch (us) | at most 6 | 1.64 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.366 | 0.5462 | 0.344 | schematic |
+| gain_ch1 (dB) | at least 45 | 54.12 | 52.16 | 55.5 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 53.72 | 51.81 | 55.33 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 32.32 | 32.02 | 32.79 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 45.58 | 43.08 | 50.18 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 18.21 |  |  | schematic with the extracted IF chain |
+| power (mW) | at most 0.6 | 0.2958 |  |  | schematic with the extracted IF chain |
+| if_offset (mV) | at most 2 | 0.7525 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
+| if_offset_open (mV) | none, stretch | 1.086 to 47.38 (30 samples) |  |  | schematic with the extracted IF chain |
+| servo_corner (kHz) | 200 to 1000 | 591.5 | 417.1 | 792.3 | schematic with the extracted IF chain |
+| servo_stability (deg) | at least 60 | 78.92 | 80.32 | 79.18 | schematic with the extracted IF chain |
+| startup (us) | at most 6 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
+| startup_mismatch (us) | at most 6 | 1.541 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
+| bias_start (us) | at most 2 | 0.3709 | 0.5407 | 0.3436 | schematic |
 | tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
 | load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
-| burst_eye (mV) | at least 10 | 53.37 | 34.13 | 70.24 | schematic with the extracted IF chain |
-| wakeup_eye (mV) | at least 10 | 53.81 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.2736 | 0.1638 | 0.687 | model |
-| sensitivity (dBm) | at most -60, stretch | -70.4 | -68.77 | -70.68 | model |
+| burst_eye (mV) | at least 10 | 83.78 | 55.14 | 102.3 | schematic with the extracted IF chain |
+| wakeup_eye (mV) | at least 10 | 86.51 |  |  | schematic with the extracted IF chain |
+| model_gain (dB) | at most 1.5 | 0.7518 | 0.177 | 0.6265 | model |
+| sensitivity (dBm) | at most -60, stretch | -72.01 | -70.26 | -72.27 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
@@ -112,39 +112,43 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 | flow_routing | at most 0 | 0 |  |  | flow |
 | channel_change_settle (ns) | at most 500 | 28.32 | 390.8 | 29.93 | schematic |
 | lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
-| startup_ready (us) | at most 1.8 | 0.9426 | 1.237 | 0.7203 | schematic with the extracted IF chain |
-| startup_ready_mismatch (us) | at most 1.8 | 1.64 (worst of 10 samples) | 1.367 (worst of 10 samples) |  | schematic with the extracted IF chain |
-| channel_change_ready (us) | at most 1.05 | 0 | 0.3076 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 48.82 | 46.21 | 49.92 | model |
+| startup_ready (us) | at most 1.8 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
+| startup_ready_mismatch (us) | at most 1.8 | 1.541 (worst of 10 samples) | 1.646 (worst of 10 samples) |  | schematic with the extracted IF chain |
+| channel_change_ready (us) | at most 1.05 | 0 | 0 | 0 | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 54.87 | 52.34 | 54.87 | model |
+| gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
+| gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
 
-From the `.ci/run` of revision 3572b3a on 2026-12-22, which took 51 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 The model's parameters, from the block simulations of the ber bench in the same run:
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain, RF pin to detector input, channel 1 (dB) | 48.82 | 46.21 | 49.92 |
-| gain, RF pin to detector input, channel 2 (dB) | 48.64 | 46.06 | 49.96 |
+| gain, RF pin to detector input, channel 1 (dB) | 54.87 | 52.34 | 54.87 |
+| gain, RF pin to detector input, channel 2 (dB) | 54.69 | 52.19 | 54.91 |
 | LNA gain, RF pin to mixer gate at 2.41 GHz (dB) | 8.20 | 7.16 | 8.55 |
 | LNA 3 dB bandwidth at the mixer gate (MHz) | 1.25 | 1.12 | 1.12 |
-| conversion gain, mixer gate to detector input (dB) | 40.62 | 39.05 | 41.38 |
-| IF chain gain at 30 MHz (dB) | 32.98 | 32.13 | 32.81 |
-| post-mixer 3 dB band, low edge (MHz) | 0.422 | 0.299 | 0.531 |
-| post-mixer 3 dB band, high edge (MHz) | 20 | 16.8 | 23.7 |
-| detector step over mean-square input (1/V) | 1.49 | 1.8 | 1.19 |
-| detector output pole (MHz) | 1.59 | 1.32 | 2.24 |
-| noise at the detector input, rms (mV) | 18.5 | 18 | 17.8 |
-| input power for BER 1E-3 at 1 Mbps (dBm) | -70.40 | -68.77 | -70.68 |
+| conversion gain, mixer gate to detector input (dB) | 46.67 | 45.18 | 46.33 |
+| IF chain gain at 30 MHz (dB) | 37.82 | 37.50 | 37.01 |
+| post-mixer 3 dB band, low edge (MHz) | 0.473 | 0.355 | 0.596 |
+| post-mixer 3 dB band, high edge (MHz) | 25.1 | 21.1 | 29.9 |
+| detector step over mean-square input (1/V) | 1.51 | 1.82 | 1.2 |
+| detector output pole (MHz) | 1.58 | 1.31 | 1.93 |
+| noise at the detector input, rms (mV) | 32.1 | 31.8 | 29.2 |
+| input power for BER 1E-3 at 1 Mbps (dBm) | -72.01 | -70.26 | -72.27 |
 
 The IF chain's own configuration, on its drawn layout:
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| servo_corner (kHz) | 200 to 1000 | 524.3 | 355.4 | 734.9 | schematic with the extracted IF chain |
+| servo_corner (kHz) | 200 to 1000 | 591.5 | 417.1 | 792.3 | schematic with the extracted IF chain |
 
 From the run folder `build/signoff/ifchain`.
 
 <!-- results: end -->
+
+That CI run exited with status 2: every row passed, but the patches of two planted faults no longer applied to the changed layout script and mixer netlist. The rewritten patches were checked with `signoff run signoff/subtank.toml --only faults`.
 
 ## Model
 

@@ -21,3 +21,5 @@ d_cosim runs the Icarus model forward whenever ngspice accepts a time point, and
 ## Fix
 
 The logic's outputs now change 150 ps after the clock edge reaches the input bridge (`bench/ctrl.inc`). The delay stands for the logic's clock-to-output time, which the benches do not take from the flow, and every control output moves by the same 50 ps against a 50 ns clock period. The iteration limit and the breakpoint spacing did not help, so the solver options are unchanged.
+
+In the CI run of revision b41c7ab the wakeup bench ran through with the new delay and printed no such message. The packet bench, started beside it with the new delay, ran 15 minutes of CPU without a message, past the 12.3 minutes at which the run with the old delay had stopped, and was then stopped so as not to lengthen the CI run. Its whole deck has not been run on this revision.

@@ -40,13 +40,13 @@ The chain's 30 MHz gain, from a hand-run copy of the offset bench's AC part (sch
 | ss, 1.08 V, 70 C, worst-case passives | 28.74 | 33.99 | 33.93 |
 | ff_hot | 31.28 | 35.80 | 35.84 |
 
-The gain and rejection benches on the extracted chain (`make record-crossings`, and `signoff sim signoff/subtank.toml rf_ch1 --corner tt,ss_cold,ff_hot` for the corners):
+The gain and rejection benches on the extracted chain (`make record-crossings`, and the CI run of revision b41c7ab for the corners):
 
 | Where | gain_ch1 (dB) | gain_ch2 (dB) |
 |---|---|---|
-| tt | 54.12 | |
-| ss_cold | 52.16 | |
-| ff_hot | 55.50 | |
+| tt | 54.12 | 53.72 |
+| ss_cold | 52.16 | 51.81 |
+| ff_hot | 55.50 | 55.33 |
 | ss, 1.08 V, 70 C, worst-case passives | 49.01 | 48.63 |
 | ff, 1.08 V, 70 C, best-case passives | 52.60 | 52.48 |
 | ss, 1.08 V, 0 C, best-case passives | 51.87 | 51.94 |

@@ -2,7 +2,7 @@
 
 Written by `make record-ci` on 2026-12-22. Generated file: rerun the target to renew it.
 
-`.ci/run` builds the control block for co-simulation, draws and extracts the IF chain, runs the unit tests and then `make signoff`: the IF chain's own configuration (DRC, LVS, extraction, its row and its layout fault, under a minute), then the receiver's configuration over every locked row at the three corners, and its planted faults. `make signoff` starts every run of the receiver at once (`-j 96`), so that no run waits for a slot, and the wakeup run, the longest, raises its own scheduling priority (bench/raise_priority.sh).
+`.ci/run` builds the control block for co-simulation, draws and extracts the IF chain, runs the unit tests and then `make signoff`: the IF chain's own configuration (DRC, LVS, extraction, its row and its layout fault, under a minute), then the receiver's configuration over every locked row at the three corners, and its planted faults. `make signoff` starts every run of the receiver at once (`-j 96`), so that no run waits for a slot.
 
 The benches with RF through a tank use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes) maximum step, which is never coarsened, and their LO is a behavioural source, which sets no breakpoints (design note on the LO breakpoints). Their stimulus is cut instead:
 
@@ -11,17 +11,16 @@ The benches with RF through a tank use trapezoidal integration at a 2 ps (gain a
 - The start-up and channel-change benches with the logic (startup, change) carry no RF and run at a 1 ns step; the LNA start-up and channel-change benches (lna_start, lna_change) read only low-passed DC levels and run at 100 ps.
 - The noise, ber and model benches take the mixer's conversion gain from a transient of the mixer and IF chain alone, which needs no tank; their .ac and .noise runs take seconds.
 
-From the `.ci/run` of revision 3572b3a on 2026-12-22, which exited with status 0 after 51.5 minutes (3087 s) on 8 cores, within the CI budget of 90 minutes.
+From the `.ci/run` of revision b41c7ab on 2026-12-22, which exited with status 2 after 67.6 minutes (4054 s) on 8 cores, within the CI budget of 90 minutes.
 The figures below are read from the run folders of its `signoff run`: each deck reports its own CPU time (bench/cpu_time.sh) and ngspice's time points and elapsed time.
 
 | Bench | Run | CPU (min) | Time points | Wall (min) |
 |---|---|---|---|---|
-| wakeup | tt | 41.8 | 1,504,912 | 42.9 |
-| burst | ss_cold | 26.2 | 1,070,028 | 48.8 |
-| burst | tt | 25.9 | 1,070,028 | 47.9 |
-| burst | ff_hot | 25.8 | 1,070,028 | 48.3 |
-| rf_ch1 | ss_cold | 17.0 | 700,038 | 39.4 |
+| wakeup | tt | 42.8 | 1,504,611 | 66.4 |
+| burst | ss_cold | 27.0 | 1,070,028 | 49.7 |
+| burst | ff_hot | 26.7 | 1,070,028 | 49.6 |
+| burst | tt | 26.4 | 1,070,028 | 49.3 |
+| rf_ch1 | ff_hot | 17.8 | 700,038 | 40.9 |
 
-CPU time of all 88 runs that report it: 327 minutes.
-Priority of the wakeup run (bench/raise_priority.sh): ngspice now runs at nice -10.
+CPU time of all 90 runs that report it: 361 minutes.
 Runs that report no CPU time (command benches, decks without the report, or runs stopped at their time-out): flow tt, logic tt.
