@@ -4,7 +4,7 @@ CONFIG := signoff/subtank.toml
 # Oversubscribed on purpose: every run (84 of them) starts at once, so none is queued behind another
 JOBS ?= 96
 
-.PHONY: all setup rtl layout layout-picture test logic packet burst ber plots plot-burst plot-packet matplotlib datasheet signoff sim records record-step record-tank record-crossings record-mixer record-bias record-ci clean
+.PHONY: all setup rtl layout layout-picture test logic packet burst ber plots plot-burst plot-packet matplotlib datasheet signoff sim records record-step record-tank record-crossings record-map record-mixer record-bias record-ci clean
 LONG := bench/long/subtank.toml
 
 all: rtl
@@ -127,6 +127,10 @@ records: record-step record-tank
 
 record-step record-tank record-crossings record-mixer record-bias: record-%: setup rtl layout
 	$(PYTHON) -m subtank.records $*
+
+# lna_ac holds no IF chain and no logic, so the map needs neither the layout nor the RTL
+record-map: setup
+	$(PYTHON) -m subtank.records map
 
 # Reads the run folders and build/ci/run.txt that the last .ci/run left in this tree
 record-ci:

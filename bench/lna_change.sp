@@ -24,11 +24,20 @@ RSRC rfin 0 50
 * LO at the on state of LOP
 XMIX vdd 0 out vdd 0 bias_en ldp ldn ifp ifn mixer
 
-* DC OF TANK 2 AND OF THE LOAD CURRENT
+* DC LEVELS AND THE LOAD CURRENT
 * A 10 ns low-pass removes the FBAR ring-down so the DC levels can be read. The ring reaches the supply
 * current through the load's gate-drain capacitance and C_B, and its samples alone would read as unsettled.
-RLP tank2 tank2_dc 1k
+* Every node reaches its filter through a controlled-source copy. An RC hung on the tank itself puts 10 pF
+* on it in the load loop's band and 1 kOhm across the FBAR, and reads the tank's swing low.
+BTANK2 tank2_copy 0 V = v(tank2)
+RLP tank2_copy tank2_dc 1k
 CLP tank2_dc 0 10p
+BMIXIN mixin_copy 0 V = v(out)
+RLM mixin_copy mixin_dc 1k
+CLM mixin_dc 0 10p
+BVCASC vcasc_copy 0 V = v(vcasc)
+RLV vcasc_copy vcasc_dc 1k
+CLV vcasc_dc 0 10p
 BLOAD isense 0 V = -1k*i(VDD2)
 RLI isense iload_dc 1k
 CLI iload_dc 0 10p
@@ -38,20 +47,33 @@ CLI iload_dc 0 10p
 .control
 set num_threads=1
 option method=trap
-save v(tank2_dc) v(iload_dc)
+save v(tank2_dc) v(mixin_dc) v(vcasc_dc) v(iload_dc)
 tran 10p 7u 0 100p
 let iload = 1m*v(iload_dc)
 meas tran level_final avg v(tank2_dc) from=6.5u to=7u
 meas tran level_max max v(tank2_dc) from=2.05u to=7u
 meas tran level_min min v(tank2_dc) from=2.05u to=7u
+meas tran mixin_final avg v(mixin_dc) from=6.5u to=7u
+meas tran mixin_max max v(mixin_dc) from=2.05u to=7u
+meas tran mixin_min min v(mixin_dc) from=2.05u to=7u
+meas tran vcasc_final avg v(vcasc_dc) from=6.5u to=7u
+meas tran vcasc_min min v(vcasc_dc) from=2.05u to=7u
 meas tran iload_final avg iload from=6.5u to=7u
-let up = level_max - level_final
-let down = level_final - level_min
-let step_mv = 1000*up
-if down > up
-  let step_mv = 1000*down
+
+* LARGEST EXCURSIONS AFTER THE CHANGE
+* Tank and MIXIN either way from their final levels, VCASC below its own
+let step_mv = 1000*(level_max - level_final)
+if level_final - level_min > level_max - level_final
+  let step_mv = 1000*(level_final - level_min)
 end
+let mixin_step_mv = 1000*(mixin_max - mixin_final)
+if mixin_final - mixin_min > mixin_max - mixin_final
+  let mixin_step_mv = 1000*(mixin_final - mixin_min)
+end
+let vcasc_dip_mv = 1000*(vcasc_final - vcasc_min)
 echo "tank_step_mv = $&step_mv"
+echo "mixin_step_mv = $&mixin_step_mv"
+echo "vcasc_dip_mv = $&vcasc_dip_mv"
 let outside = abs(iload - iload_final) gt 0.05*iload_final
 let last_out = vecmax(time*outside)
 let settle_ns = 1e9*(last_out - 2.05u)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any circuit was drawn, and the faults below were worked by hand from its numbers. Each row gives the failing case, how much it matters, what the design does about it, and the check that covers it. A second reading of the plan added the cases numbered R2, a reading of the landed first cut, with its netlists, records and waveforms, added the cases numbered R3, and a reading of the corners and the drawn IF chain added the cases numbered R4.
+The plan was read against the specification before any circuit was drawn, and the faults below were worked by hand from its numbers. Each row gives the failing case, how much it matters, what the design does about it, and the check that covers it. A second reading of the plan added the cases numbered R2, a reading of the landed first cut, with its netlists, records and waveforms, added the cases numbered R3, a reading of the corners and the drawn IF chain added the cases numbered R4, and a reading of the model and the IF chain's margin added the cases numbered R5.
 
 .. list-table::
    :header-rows: 1
@@ -120,7 +120,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R3.8
      - The LNA put 160 fF on its tank at ss_cold and 137 fF at ff_hot, 23 fF of spread against 10 fF.
      - major
-     - Shared drains on TANK and a trim gate capacitor whose inversion follows the tank level and the threshold. The narrower idle switch that the review proposed cost channel 1 about 2.5 dB of rejection and was not taken. The trim relies on the MOS and MIM corners moving together, so at ss with best-case passives channel 1 rejection falls to 27.1 dB (listed).
+     - Shared drains on TANK. The narrower idle switch that the review proposed cost channel 1 about 2.5 dB of rejection and was not taken. A trim gate capacitor whose inversion followed the tank level and the threshold was tried and removed again, because it relied on the MOS and MIM corners moving together (R4.4). The tank's centre now moves with the passive corner alone, by -0.46 and +0.49 MHz at worst-case and best-case passives.
      - ``make record-tank``, ``make record-crossings``
    * - R3.9
      - The LO residue across the first IF pair was 5.7 mV at tt and 7.7 mV at ff_hot against 5 mV.
@@ -146,9 +146,39 @@ The plan was read against the specification before any circuit was drawn, and th
      - The gain rows missed at ss, 1.08 V, 70 C with worst-case passives (43.16 and 42.86 dB) and at ff, 1.32 V, 70 C with worst-case passives (45.02 and 44.58 dB). The 0.3 um IF pairs have an Early voltage under 1 V, so their drain conductance takes about 3 dB from each stage, more at low supply and high temperature.
      - blocking
      - The loads take the larger drop wherever the next stage leaves room for it: stage 2 goes from 33 to 49 kOhm and stage 3 from 25 to 35 kOhm, while stage 1, whose gate sits only 0.16 V below VDD, keeps 33 kOhm. Longer pairs were tried and lost more in gm/Id and gate capacitance than they gained in output resistance. The servo resistors go from 1.0 to 1.33 MOhm to hold the servo corner, and the chain current is unchanged. With R4.1 and R4.2, rf_ch1 and rf_ch2 on the extraction give at least 48.63 dB at every crossing (49.01 and 48.63 dB at ss, 1.08 V, 70 C, the worst), and the gain rows read 51.81 to 55.50 dB at the three corners in the CI run of revision b41c7ab (design note on the IF chain's gain at the crossings).
-     - gain_ch1_hot and gain_ch2_hot (rf_ch1_gain and rf_ch2_gain at ss_cold and 70 C), the gain rows at every corner, ``make record-crossings``
+     - gain_ch1_hot and gain_ch2_hot (rf_ch1 and rf_ch2_gain at ss_cold and 70 C), the gain rows at every corner, ``make record-crossings``
+   * - R4.4
+     - Channel 1 rejection missed at ss, 1.08 V, 0 C with best-case passives (28.79 dB by rf_ch1) and had under 1 dB of margin at ff, 1.32 V with worst-case passives, where lna_ac and the transient disagreed by 1.4 dB. The tank trim gate capacitor cancels the MIM's passive corner only where the MOS and passive corners move together. A map of lna_ac over the 36 combinations of process, supply, temperature and passives gave 8 points under 30 dB.
+     - major
+     - The trim is removed and the resonators' motional inductance is set again for the loaded peaks at 2.41 and 2.47 GHz at tt, so the tank's centre follows the passive corner alone. With R5.7 every point of the map holds at least 32.16 dB by lna_ac, and rf_ch1 gives 32.36 dB at ss_cold. The LO state of the .ac does not explain the old disagreement (within 0.09 dB over three LO states), and the remaining 0.67 dB between lna_ac and rf_ch1 at tt is not explained, so the aim is judged on rf_ch1 (design note on the crossing rejection, attempt 1). The wcs corners lose about 2.6 dB of gain with the trim.
+     - rejection_ch1 at every corner, rejection_ch1_hot (rf_ch1 at ss_cold and 70 C, the map's worst point), ``make record-map``, ``make record-crossings``
    * - R4.5
      - The noise estimate froze the LO with LOP high and LON low, so the whole mixer tail flowed into one load and every IF stage limited. The post-mixer density at 30 MHz read 68 nV/sqrt(Hz) against 1.70 uV/sqrt(Hz) with the chain balanced, and the estimate read 14.62 dB at tt. The model would have inherited it.
      - major
      - Every .ac and .noise that the noise estimate or the model reads holds both LO pins high, each switch carrying half the tail as on average under a running LO, prints the chain's differential DC at the detector input and fails above 10 mV. The estimate now reads 18.64 dB at tt (CI run of revision ec71b3b). The model adds the transconductor's noise, which the balanced chain takes as common mode (design note on the balanced noise chain).
      - noise_figure (noise bench, tt), model_chain_gain and model_gain (ber and model benches, every corner), unit tests of the balance check. The .ac that starts each gain transient's resonator (rf_ch1, rf_ch2 and the model's transient of the analog top, every corner) runs with the LO pins at their common level and makes the same check.
+   * - R4.6
+     - A channel change threw the new tank: XCK lifted CASC only to 0.45 VDD at tt, VCASC dipped by about 140 mV, and lna_change read the tank through 1 kOhm into 10 pF, which loaded it.
+     - major
+     - Every node that lna_change filters is read through a controlled-source copy, and the bench prints the tank's, MIXIN's and VCASC's largest excursions. Through the copy the old circuit gave 372 mV, 44 mV and 135 mV at ss_cold. XCK is sized from the charge balance with the voltage left across it (545 fF, right at tt) and the ACT driver is four times wider, so ACT leads XSC. The excursions are now 7.6, 1.1 and 4.0 mV at tt and 24.1, 5.9 and 55.9 mV at ss_cold; no single capacitor driven from a VDD swing fits every supply, so ss_cold keeps some dip and ff_hot a small overshoot.
+     - channel_change_settle and channel_change_settle_mismatch (lna_change, ten samples at tt and ss_cold, excursions printed)
+   * - R4.7
+     - One finger of the input device sank the load replica, so VREP moved 17 mV a sigma and a new load started about 14 % off, settling with R_B C_B. lna_ready and the change rows drew no mismatch.
+     - major
+     - XBY shorts R_B while the channel is idle, while PRE is high and for 0.35 us after every enable, so a new load starts from its own diode level whatever VREP's error. The replica has four fingers, so it moves the idle gates' 29 pF from their diode level to VREP in time after PRE falls (with one finger that took 2 to 3 us in some samples) (design note on the load precharge).
+     - lna_ready_mismatch and channel_change_settle_mismatch (ten samples at tt and ss_cold)
+   * - R4.8
+     - No row showed the mixer gm loop's stability, although it once oscillated. The mixer's replica switch finger was 1 um against 5 um switch fingers, XBY's comment gave 2 kOhm, and the review table's rows 2, 5 and 7 described the first cut.
+     - moderate
+     - bench mixer_loop steps 0.1 uA into MIXIN and reads the overshoot of the closure's mirror gate: 8.5, 7.8 and 10.9 % at tt, ss_cold and ff_hot. The replica switch is one 5 um finger, which reads if_block's headroom 29 mV lower and correct. XBY's comment gives 4.4 kOhm at tt and 5.7 kOhm at ss_cold from lna_ac. Rows 2, 5 and 7 were rewritten in the previous revision.
+     - mixer_loop_stability at every corner
+   * - R4.9
+     - The constant-gm loops took their replicas from single small fingers. Over ten samples at ss_cold lna_ac gave an LNA current of 45 to 128 uA, a gain of 1.70 to 9.54 dB (sigma 2.4 dB), channel 1 rejection of 25.9 to 31.6 dB and a mixer gm of 0.35 to 0.57 mS.
+     - blocking
+     - The LNA loop's XLB has twelve fingers and XLA 32 at a sixth of its current, 53 uA for the loop against 7.6 uA, which passes the bias block's planned 20 uA on purpose. The gain sigma is 0.6 dB and every sample lies within 1.5 dB at tt and ss_cold (design note on the LNA bias over mismatch). The mixer loop's diode has five separate fingers and its loop drop was raised, which halves the gm spread, but 6 and 7 of ten samples still lie outside 10 %, because the loop copies a gate voltage onto xgm and xgm's own length and threshold offsets already give 7.2 %. A second attempt forced the tail current with a common-mode loop and left 2 and 3 samples outside, from the constant-gm core's own 11 % spread (design notes on the mixer gm over mismatch, attempts 1 and 2). The mixer rows stay listed.
+     - lna_gain_mismatch_tt, lna_gain_mismatch_ss, rejection_ch1_mismatch, tank1_q_mismatch, tank2_q_mismatch, mixer_gm_mismatch_tt and mixer_gm_mismatch_ss (lna_ac, ten samples), lna_ac_operating_point
+   * - R5.7
+     - The idle LNA cell passed the neighbour around the selected tank: channel 1 rejection at 2.47 GHz was 31.82 dB at MIXIN against 33.95 dB at TANK1 at tt, because the biased idle input device coupled its gate signal into X, the idle tank and the idle coupling capacitor.
+     - major
+     - XSX grounds X while the channel is idle. The input device keeps its bias, so no gate is recharged at a channel change. The loss between TANK1 and MIXIN is 0.35, 0.50 and 0.28 dB at tt, ss_cold and ff_hot and at most 0.52 dB over the map (design note on the idle cell's path).
+     - lna_ac prints rej1_tank_db and rej1_loss_db at every corner, ``make record-map``

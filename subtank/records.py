@@ -33,8 +33,11 @@ def number(text):
     return float(text)
 
 
-def simulate(config, benches, corners, out, folder="build/records", options=()):
-    """Run signoff sim into FOLDER/OUT and return ({(bench, corner): {figure: value}}, command, output)."""
+def simulate(config, benches, corners, out, folder="build/records", options=(), complete=True):
+    """Run signoff sim into FOLDER/OUT and return ({(bench, corner): {figure: value}}, command, output).
+
+    A bench and corner that printed no figure is an error, unless complete is false.
+    """
     command = ["signoff", "sim", config, *benches, "--corner", ",".join(corners), "--out", f"{folder}/{out}", *options]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = done.stdout + done.stderr
@@ -46,7 +49,7 @@ def simulate(config, benches, corners, out, folder="build/records", options=()):
             if pairs:
                 figures[(match[1], match[2])] = {name: number(value) for name, value in pairs.items()}
     missing = [(bench, corner) for bench in benches for corner in corners if (bench, corner) not in figures]
-    if missing:
+    if missing and complete:
         raise RecordError(f"no figures for {missing} from '{' '.join(command)}':\n{output[-2000:]}")
     return figures, " ".join(command), output
 
@@ -160,6 +163,15 @@ class Limit:
         return True, low if low - self.low < self.high - high else high
 
 
+def mark_unread(figures, output):
+    """Enter a figure that a run printed but that could not be read (nan, inf) as nan."""
+    for line in output.splitlines():
+        match = SUMMARY.match(line.strip())
+        if match and (match[1], match[2]) in figures:
+            for name in re.findall(r"(\w+)=", match[3]):
+                figures[(match[1], match[2])].setdefault(name, math.nan)
+
+
 def show(value):
     if value is None:
         return "not printed"
@@ -228,22 +240,25 @@ def record_crossings():
     names = [bench for group in benches.values() for bench in group]
     # The gain benches hold the extracted IF chain, as in the rows, and take about a quarter of an hour
     # of CPU each, so they run beside the block benches
-    with ThreadPoolExecutor(2) as pool:
-        blocks = pool.submit(simulate, config, names, crossings, "record", folder="build/crossings",
+    # lna_ac has rows with mismatch samples at tt and ss_cold, which the crossings leave out; offset keeps
+    # its samples, as in its row
+    nominal = [name for name in names if name == "lna_ac"]
+    sampled = [name for name in names if name != "lna_ac"]
+    with ThreadPoolExecutor(3) as pool:
+        blocks = pool.submit(simulate, config, sampled, crossings, "record", folder="build/crossings",
                              options=["-j", "2", "--schematic"])
+        ac = pool.submit(simulate, config, nominal, crossings, "ac", folder="build/crossings",
+                         options=["-j", "1", "--schematic", "--samples", "0"])
         gains = pool.submit(simulate, config, receiver, crossings, "rf", folder="build/crossings",
                             options=["-j", "10"])
         figures, command, output = blocks.result()
+        ac_figures, ac_command, ac_output = ac.result()
         gain_figures, gain_command, gain_output = gains.result()
+    figures.update(ac_figures)
     figures.update(gain_figures)
-    output += "\n" + gain_output
+    output += "\n" + ac_output + "\n" + gain_output
 
-    # FIGURES THAT WERE PRINTED BUT NOT READ
-    for line in output.splitlines():
-        match = SUMMARY.match(line.strip())
-        if match and (match[1], match[2]) in figures:
-            for name in re.findall(r"(\w+)=", match[3]):
-                figures[(match[1], match[2])].setdefault(name, math.nan)
+    mark_unread(figures, output)
 
     lines = [
         "We ran the shortest testbench of each block once at the crossings of the corner ranges that the "
@@ -251,7 +266,7 @@ def record_crossings():
         "block figures come from the schematic netlists, the gain figures from the schematic with the "
         "extracted IF chain, as in the rows. They are not a sign-off and were run outside CI.",
         "",
-        f"Commands: `{command}` and `{gain_command}`.",
+        f"Commands: `{command}`, `{ac_command}` and `{gain_command}`.",
         "",
         "| Crossing | Process | VDD (V) | Temperature (C) | Resistors | Capacitors | HBT |",
         "|---|---|---|---|---|---|---|",
@@ -274,10 +289,95 @@ def record_crossings():
     return not misses
 
 
+# OPERATING RANGE MAP
+
+REJECTION_ROW = 30
+REJECTION_AIM = 31.5
+
+
+def rank_points(figures, points, bench="lna_ac", figure="rej1_db"):
+    """(value, point) pairs by FIGURE, lowest first, and the points that gave no single readable value."""
+    ranked, silent = [], []
+    for point in points:
+        value = figures.get((bench, point), {}).get(figure)
+        if isinstance(value, float) and math.isfinite(value):
+            ranked.append((value, point))
+        else:
+            silent.append(point)
+    ranked.sort(key=lambda pair: pair[0])
+    return ranked, silent
+
+
+def count_below(ranked, bound):
+    return sum(value < bound for value, _ in ranked)
+
+
+def point_text(corner):
+    passives = corner.get("res", "typical")
+    return f"{corner['process']}, {corner['vdd']} V, {corner['temp']} C, {passives} passives"
+
+
+def record_map(config="bench/map/subtank.toml"):
+    """Channel 1 rejection of lna_ac at every combination of process, supply, temperature and passives."""
+    corners = tomllib.loads((ROOT / config).read_text())["corner"]
+    names = [corner["name"] for corner in corners]
+    figures, command, output = simulate(config, ["lna_ac"], names, "record", folder="build/map",
+                                        options=["--schematic", "-j", "6", "--samples", "0"], complete=False)
+    mark_unread(figures, output)
+    ranked, silent = rank_points(figures, names)
+    if not ranked:
+        raise RecordError(f"no point printed rej1_db from '{command}':\n{output[-2000:]}")
+
+    def cell(name, figure, digits):
+        value = figures.get(("lna_ac", name), {}).get(figure)
+        return f"{value:.{digits}f}" if isinstance(value, float) and math.isfinite(value) else show(value)
+
+    rows = [f"| {corner['name']} | {corner['process']} | {corner['vdd']} | {corner['temp']} | {corner.get('res', 'typical')}"
+            f" | {cell(corner['name'], 'rej1_db', 2)} | {cell(corner['name'], 'rej1_loss_db', 2)}"
+            f" | {cell(corner['name'], 'g1_db', 2)} | {cell(corner['name'], 'tank1_offset_khz', 0)} |" for corner in corners]
+    by_name = {corner["name"]: corner for corner in corners}
+    worst = [f"| {rank} | {point_text(by_name[name])} | {value:.2f} | {cell(name, 'g1_db', 2)} | {cell(name, 'tank1_offset_khz', 0)} |"
+             for rank, (value, name) in enumerate(ranked[:5], 1)]
+
+    lines = [
+        "We ran the .ac testbench lna_ac (the bias, both LNA channels with their FBARs, and the mixer) on the"
+        " schematic netlists at every combination of process (ss, tt, ff), supply (1.08 and 1.32 V), temperature"
+        " (0 and 70 C) and the kit's resistor, capacitor and HBT corners, taken together (wcs, typical, bcs)."
+        f" Each of the {len(names)} points is a corner of `{config}`. rej1_db is the gain from the RF pin to"
+        " the mixer gate at 2.41 GHz less that at 2.47 GHz with channel 1 selected, rej1_loss_db what of the"
+        " rejection at TANK1 is lost on the way to the mixer gate, g1_db the gain at 2.41 GHz and"
+        " tank1_offset_khz the tank's loaded peak less 2.41 GHz. The map is not a sign-off and was run outside CI.",
+        "",
+        f"Command: `{command}`.",
+        "",
+        "| Point | Process | VDD (V) | Temperature (C) | Passives | rej1_db (dB) | rej1_loss_db (dB) | g1_db (dB) | tank1_offset_khz (kHz) |",
+        "|---|---|---|---|---|---|---|---|---|",
+        *rows,
+        "",
+        f"{count_below(ranked, REJECTION_ROW)} of {len(names)} points are under {REJECTION_ROW} dB (row rejection_ch1),"
+        f" and {count_below(ranked, REJECTION_AIM)} are under the design aim of {REJECTION_AIM} dB.",
+        "",
+        "## Worst points",
+        "",
+        "| Rank | Point | rej1_db (dB) | g1_db (dB) | tank1_offset_khz (kHz) |",
+        "|---|---|---|---|---|",
+        *worst,
+        "",
+        "## Points without a figure",
+        "",
+    ]
+    lines += ([f"- {name} ({point_text(by_name[name])}): rej1_db {show(figures.get(('lna_ac', name), {}).get('rej1_db'))}"
+               for name in silent] if silent else ["Every point printed rej1_db."])
+    write("map", "Channel 1 rejection over the operating range", lines)
+    if silent:
+        raise RecordError(f"no rej1_db at {', '.join(silent)} from '{command}'")
+    return True
+
+
 def record_bias():
     """gm and current of each transconductor that a constant-gm loop biases, at the three corners."""
     corners = ["tt", "ss_cold", "ff_hot"]
-    figures, command, _ = simulate("signoff/subtank.toml", ["lna_ac"], corners, "bias")
+    figures, command, _ = simulate("signoff/subtank.toml", ["lna_ac"], corners, "bias", options=["--samples", "0"])
     devices = [("LNA input device (XM1)", "gm_lna_ms", "id_lna_ua"), ("LNA cascode (XM2)", "gm_casc_ms", "id_lna_ua"),
                ("mixer transconductor (xgm)", "gm_mix_ms", "id_mix_ua")]
     typical = figures[("lna_ac", "tt")]
@@ -443,11 +543,11 @@ def record_ci():
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("record", choices=["step", "tank", "crossings", "mixer", "bias", "ci"])
+    parser.add_argument("record", choices=["step", "tank", "crossings", "map", "mixer", "bias", "ci"])
     args = parser.parse_args(argv)
     try:
-        held = {"step": record_step, "tank": record_tank, "crossings": record_crossings, "mixer": record_mixer,
-                "bias": record_bias, "ci": record_ci}[args.record]()
+        held = {"step": record_step, "tank": record_tank, "crossings": record_crossings, "map": record_map,
+                "mixer": record_mixer, "bias": record_bias, "ci": record_ci}[args.record]()
     except (RecordError, OSError, KeyError) as error:
         print(f"records: {error}", file=sys.stderr)
         return 1

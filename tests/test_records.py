@@ -3,7 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from subtank.records import Limit, RecordError, ci_costs, crossing_table, number, read_ci_run, run_cost
+from subtank import records
+from subtank.records import (Limit, RecordError, ci_costs, count_below, crossing_table, number, rank_points, read_ci_run,
+                             run_cost)
 
 CROSSINGS = ["slow", "fast"]
 LIMITS = {
@@ -102,6 +104,56 @@ def test_unknown_figure_missing_or_garbled_at_one_crossing_fails():
     assert "| gm_us |  | 410 | not printed |" in lines
     assert "| det_step_mv |  | 3.1 | unreadable |" in lines
     assert misses == ["if_block.gm_us at fast: not printed", "if_block.det_step_mv at fast: unreadable"]
+
+
+# OPERATING RANGE MAP
+MAP = {
+    ("lna_ac", "ss_108_0_bcs"): {"rej1_db": 26.98, "g1_db": 3.95, "f1_peak_mhz": 2411.0},
+    ("lna_ac", "ss_108_70_bcs"): {"rej1_db": 27.71, "g1_db": 4.31, "f1_peak_mhz": 2410.9},
+    ("lna_ac", "tt_132_0_typ"): {"rej1_db": 31.73, "g1_db": 8.59, "f1_peak_mhz": 2410.1},
+    ("lna_ac", "ff_132_70_wcs"): {"rej1_db": 30.57, "g1_db": 7.60, "f1_peak_mhz": 2410.5},
+}
+POINTS = ["ss_108_0_bcs", "ss_108_70_bcs", "tt_132_0_typ", "ff_132_70_wcs"]
+
+
+def test_points_ranked_lowest_first_in_either_order():
+    expected = [(26.98, "ss_108_0_bcs"), (27.71, "ss_108_70_bcs"), (30.57, "ff_132_70_wcs"), (31.73, "tt_132_0_typ")]
+    assert rank_points(MAP, POINTS) == (expected, [])
+    assert rank_points(MAP, POINTS[::-1]) == (expected, [])
+
+
+def test_misses_counted_below_each_bound():
+    ranked, _ = rank_points(MAP, POINTS)
+    assert count_below(ranked, 30) == 2
+    assert count_below(ranked, 31.5) == 3
+    assert count_below(ranked, 26.98) == 0
+
+
+def test_point_without_figure_is_set_apart():
+    figures = dict(MAP)
+    figures[("lna_ac", "tt_132_0_typ")] = {"g1_db": 8.59}
+    figures[("lna_ac", "ff_132_70_wcs")] = {"rej1_db": math.nan}
+    del figures[("lna_ac", "ss_108_70_bcs")]
+    ranked, silent = rank_points(figures, POINTS)
+    assert ranked == [(26.98, "ss_108_0_bcs")]
+    assert silent == ["ss_108_70_bcs", "tt_132_0_typ", "ff_132_70_wcs"]
+
+
+def test_map_with_a_silent_point_fails(tmp_path, monkeypatch):
+    config = tmp_path / "map.toml"
+    config.write_text('corner = [\n'
+                      '  {name = "ss_108_0_bcs", process = "ss", vdd = 1.08, temp = 0, res = "bcs", cap = "bcs", hbt = "bcs"},\n'
+                      '  {name = "tt_132_0_typ", process = "tt", vdd = 1.32, temp = 0},\n'
+                      ']\n')
+    figures = {("lna_ac", "ss_108_0_bcs"): dict(MAP[("lna_ac", "ss_108_0_bcs")])}
+    monkeypatch.setattr(records, "simulate", lambda *args, **options: (figures, "signoff sim map", ""))
+    monkeypatch.setattr(records, "ROOT", tmp_path)
+    monkeypatch.setattr(records, "RECORDS", tmp_path / "records")
+    with pytest.raises(RecordError, match="tt_132_0_typ"):
+        records.record_map("map.toml")
+    page = (tmp_path / "records" / "map.md").read_text()
+    assert "- tt_132_0_typ (tt, 1.32 V, 0 C, typical passives): rej1_db not printed" in page
+    assert "1 of 2 points are under 30 dB" in page
 
 
 # CI RECORD

@@ -90,6 +90,7 @@ Other targets:
 | `make logic` | the RTL benches in Icarus |
 | `make record-bias`, `make record-mixer`, `make record-tank`, `make record-step` | the design-review records in `doc/records/` |
 | `make record-crossings` | the shortest bench of each block, and rf_ch1 and rf_ch2 on the extracted IF chain, at the five corner crossings of `bench/crossings/subtank.toml` (about 40 minutes of the whole machine, outside CI) |
+| `make record-map` | lna_ac's channel 1 rejection at the 36 combinations of process, supply, temperature and passives of `bench/map/subtank.toml`, on the schematics (`doc/records/map.md`, about 10 s on 6 cores, outside CI) |
 | `make record-ci` | the CI record `doc/records/ci.md`, from the run folders and the wall time that the last `.ci/run` left in this tree |
 
 ## Layout of the project
