@@ -165,7 +165,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R4.7
      - One finger of the input device sank the load replica, so VREP moved 17 mV a sigma and a new load started about 14 % off, settling with R_B C_B. lna_ready and the change rows drew no mismatch.
      - major
-     - XBY shorts R_B while the channel is idle, while PRE is high and for 0.35 us after every enable, so a new load starts from its own diode level whatever VREP's error. The replica has four fingers, so it moves the idle gates' 29 pF from their diode level to VREP in time after PRE falls (with one finger that took 2 to 3 us in some samples) (design note on the load precharge).
+     - XBY shorts R_B while the channel is idle, while PRE is high and for about 0.4 us after every enable, so a new load starts from its own diode level whatever VREP's error. The replica has four fingers, so it moves the idle gates' 29 pF from their diode level to VREP in time after PRE falls (with one finger that took 2 to 3 us in some samples) (design note on the load precharge).
      - lna_ready_mismatch and channel_change_settle_mismatch (ten samples at tt and ss_cold)
    * - R4.8
      - No row showed the mixer gm loop's stability, although it once oscillated. The mixer's replica switch finger was 1 um against 5 um switch fingers, XBY's comment gave 2 kOhm, and the review table's rows 2, 5 and 7 described the first cut.

@@ -47,7 +47,7 @@ XCVC VCASC VSS cap_cmim w=14u l=14u $ 294f, absorbs the charge of a cascode gate
 * through XBY, the idle load gates with their 29 pF each: after PRE falls the replica must move the idle gate
 * from its diode level to VREP. With one finger that took 2 to 3 us in some mismatch samples, with four up to
 * 1.59 us at ss_cold (lna_start, ten samples), so the replica has eight. A new load starts from its own level
-* whatever VREP's error, because every LNA diode-connects its load for 0.35 us after an enable.
+* whatever VREP's error, because every LNA diode-connects its load for about 0.4 us after an enable.
 XMSR SR VSS VDD VDD sg13_lv_pmos w=6.4u l=0.13u ng=8 as=1.22p ad=1.09p ps=9.88u pd=8.64u $ eight fingers of the load switch
 XMPR VREP VREP SR VDD sg13_lv_pmos w=6.08u l=0.5u ng=8 as=1.16p ad=1.03p ps=9.48u pd=8.32u $ eight fingers of the load
 XCR VREP VCASC XR VSS sg13_lv_nmos w=6.4u l=0.13u ng=8 as=1.22p ad=1.09p ps=9.88u pd=8.64u $ eight cascode fingers, as above XLB

@@ -47,7 +47,7 @@ XCK ACT CASC cap_cmim w=19u l=19u $ 545f, alone lifts CASC to 0.766 V against a 
 * SELF-BIASED LOAD
 * Diode-connected at DC through R_B and held at RF by C_B, after "Multi-Channel Ultra-Low-Power Receiver
 * Architecture for Body Area Networks", section 4.1.4. XBY shorts R_B while the channel is idle, while PRE is
-* high and for about 0.35 us after each enable, so C_B follows the idle tank at VREP and then reaches the
+* high and for about 0.4 us after each enable, so C_B follows the idle tank at VREP and then reaches the
 * load's own diode level in that time instead of R_B C_B = 3.2 us. A new load then starts from its own level
 * whatever the replica's mismatch.
 XMSW SRC ENI VDD VDD sg13_lv_pmos w=23.2u l=0.13u ng=29 as=4.19p ad=3.94p ps=26.2u pd=24.4u $ 29 fingers of the replica's XMSR, about 3 mV drop
@@ -60,7 +60,7 @@ XBY TANK SHORT LG VSS sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u 
 * SHORT = NAND(ACT, DONE, not PRE). DONE follows ACT through 1 MOhm into XCT and is emptied at once when the
 * channel goes idle, so every enable gets the full precharge.
 XRT ACT DONE VSS rhigh w=0.5u l=368u b=0 $ 1M
-XCT DONE VSS cap_cmim w=18u l=18u $ 490f, SHORT falls about 0.35 us after ACT rises
+XCT DONE VSS cap_cmim w=18u l=18u $ 490f, SHORT falls 0.35 to 0.45 us after ACT rises (lna_change, tt)
 XTE DONE ENI VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 XDN1 DONEB DONE VSS VSS sg13_lv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, so the slow edge draws under 1 uA through this stage
 XDP1 DONEB DONE VDD VDD sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ long, same as XDN1
@@ -76,7 +76,7 @@ XSP2 SHORT DONEF VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1
 XSP3 SHORT PREB VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u $ minimum
 
 * IDLE SWITCH
-* In parallel with the FBAR. It shorts the idle tank to VREP, which also holds C_B there through R_B.
+* In parallel with the FBAR. It shorts the idle tank to VREP, which also holds C_B there through XBY.
 * A weaker switch lets the idle FBAR ring at its own parallel resonance and costs channel 1 its rejection.
 XMID TANK ENB VREP VSS sg13_lv_nmos w=30u l=0.13u ng=1 as=10.2p ad=10.2p ps=60.68u pd=60.68u $ about 100 ohm
 

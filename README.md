@@ -109,6 +109,13 @@ Other targets:
 
 ## Open items
 
-Everything that is not met is listed in `signoff/pending`, which CI prints: the LNA's gm spread over the 10 % aim of the design review, channel 1 rejection at two crossings of the operating range (26.98 dB by lna_ac and 29.18 dB by rf_ch1 at ss with best-case passives, 29.13 and 29.81 dB by rf_ch1 at ff, 1.32 V with worst-case passives at 0 C and 70 C, crossings record), and the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving). The CI record (`doc/records/ci.md`) gives the wall time of the last CI run and its five longest benches. That run took 68 minutes, within the budget of 90 minutes, and its runs used 361 minutes of CPU. The packet bench shared the machine with it for its first 36 minutes. The two new gain rows at ss, 1.08 V and 70 C add about 17 minutes of CPU. On a machine as slow as that of the CI runs of revision 8b1e872, where the same benches took 105 to 110 minutes, CI would pass 90 minutes, because the wakeup run alone takes about 90 minutes of CPU there (design note on the CI run of the model).
+The results table above is still that of the CI run of revision b41c7ab. The LNA bias loop, the idle drain clamp, the load precharge, the tank (its trim capacitor removed and the resonators recentred) and the mixer's gm loop changed after it, so the table is renewed from the next CI run. This revision's figures, each with its run, are in the design notes on the LNA bias over mismatch, the idle cell's path, the load precharge, the cascode gate charge, the crossing rejection (attempt 1) and the mixer gm over mismatch (attempts 1 and 2), and in the rejection map (`doc/records/map.md`).
 
-The gain rows now hold 1.5 dB of margin at every corner and at every crossing of the crossings record: the lowest is 48.63 dB, on channel 2 at ss, 1.08 V and 70 C, which the rows gain_ch1_hot and gain_ch2_hot keep (they stand in the ss_cold column of the table, at 70 C). Channel 1 rejection holds the row with 2.0 to 2.8 dB at the three corners (32.02 to 32.79 dB) but misses it at the crossings above, which the next issue takes up.
+Everything that is not met is listed in `signoff/pending`, which CI prints:
+- the mixer transconductor's gm over ten mismatch samples, outside 10 % in 6 of 10 samples at tt and 7 of 10 at ss_cold (rows mixer_gm_mismatch_tt and mixer_gm_mismatch_ss, two recorded attempts);
+- the LNA's gm spread over the corners, over the 10 % aim of the design review;
+- the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving, not rerun on this revision).
+
+Channel 1 rejection holds at least 32.15 dB by lna_ac at all 36 combinations of process, supply, temperature and passives, and rf_ch1 gives 31.94 to 35.43 dB at the five crossings of the crossings record's configuration. The lowest gain at a crossing is 46.79 dB on channel 1 at ss, 1.08 V, 70 C with worst-case passives, which the rows gain_ch1_hot and rejection_ch1_hot keep. `doc/records/crossings.md` still holds the previous revision's figures, because its channel 2 runs and block benches were stopped on this revision to leave the machine to CI.
+
+The CI record (`doc/records/ci.md`) gives the wall time and the five longest benches of the CI run that it names. The rows added in this revision bring 40 runs of lna_start and lna_change over mismatch (about 100 minutes of CPU), and `make signoff` starts every run at once, so the long runs share their cores with all the others for the first half hour. A clean-clone run of this revision on this machine is expected to take about 90 to 95 minutes, over the budget of 90 minutes.

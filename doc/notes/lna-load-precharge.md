@@ -8,7 +8,7 @@ A replica accurate to the 5 % that channel_change_settle asks would need an XLR 
 
 ## Fix
 
-XBY now shorts R_B while the channel is idle, while PRE is high, and for about 0.35 us after every enable. Its gate is a NAND of ACT, a delayed copy of ACT (1 MOhm into 490 fF, emptied at once when the channel goes idle) and PRE inverted. The idle gate then follows the idle tank at VREP within 0.15 to 0.2 us, and a new load is a plain diode for its first 0.35 us, so it starts from its own level whatever VREP's error. No capacitance is added to the tank, because the same switch serves.
+XBY now shorts R_B while the channel is idle, while PRE is high, and for about 0.4 us after every enable. Its gate is a NAND of ACT, a delayed copy of ACT (1 MOhm into 490 fF, emptied at once when the channel goes idle) and PRE inverted. The idle gate then follows the idle tank at VREP within 0.15 to 0.2 us, and a new load is a plain diode for its first 0.4 us, so it starts from its own level whatever VREP's error. No capacitance is added to the tank, because the same switch serves.
 
 ## Second failure, in the fix
 
