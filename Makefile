@@ -1,8 +1,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/subtank.toml
-# Oversubscribed on purpose: every run (84 of them) starts at once, so none is queued behind another
-JOBS ?= 96
+# One run a core. signoff starts the runs in the order of the rows, so the long tank benches of the
+# locked rows start first; with every run at once (-j 96, about 125 runs) the long ones got a twelfth of a
+# core for their first half hour, and a CI run was on course for about 110 minutes
+JOBS ?= $(shell nproc)
 
 .PHONY: all setup rtl layout layout-picture test logic packet burst ber plots plot-burst plot-packet matplotlib datasheet signoff sim records record-step record-tank record-crossings record-map record-mixer record-bias record-ci clean
 LONG := bench/long/subtank.toml

@@ -20,7 +20,7 @@ The plan was read against the specification before any circuit was drawn, and th
    * - 2
      - At a correct step a 1 us transient is 0.5 M points and the packet about 4.3 M, which can take longer than CI allows.
      - blocking
-     - The step is never coarsened. The cost per time point is measured on rf_ch1 at its 2 ps step. The eye benches send bits 101 and end 10 ns after the last bit centre, burst from the receive operating point and wakeup from the enable pin. The long packet runs from its own configuration outside CI (``make packet``). ``make signoff`` starts every run at once, so the long ones are not queued, and every deck behind a row reports its own CPU time.
+     - The step is never coarsened. The cost per time point is measured on rf_ch1 at its 2 ps step. The eye benches send bits 101 and end 10 ns after the last bit centre, burst from the receive operating point and wakeup from the enable pin. The long packet runs from its own configuration outside CI (``make packet``). ``make signoff`` gives signoff one job a core, and signoff starts the runs in the order of the rows, so the tank benches of the locked rows start first. Every deck behind a row reports its own CPU time.
      - ``make record-step`` (cost record, tt) and ``make record-ci`` (CI record: wall time of the last ``.ci/run`` against the 90-minute budget, and its five costliest runs)
    * - 3
      - One Q-1000 tank rejects a tone 60 MHz above it by only 28 to 30 dB (channel 1). Channel 2 is safe because its own series resonance sits near 2.41 GHz.
