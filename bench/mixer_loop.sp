@@ -1,9 +1,6 @@
 * mixer_loop: small-step response of the mixer's constant-gm loop
-* A 0.1 uA current step into MIXIN reaches the loop's gate node vgm through xrg, and the loop's closure takes
-* the extra current back out of vgm through the NMOS mirror xqd, xqm. The gate q of that mirror therefore
-* follows the closed loop's step response, T/(1+T) of the loop gain T, whose overshoot grows as the phase
-* margin falls (about 23 % at 45 degrees and 9 % at 60 degrees for a loop of two poles). The bench prints
-* the overshoot of q past its final level for a step up and a step down, and the worse of the two.
+* The step reaches vgm through xrg, and the closure takes the extra current back out through xqd and xqm, so
+* their gate q follows the closed loop's step response, whose overshoot grows as the phase margin falls.
 
 * SUPPLY AND PINS
 * EN through about a buffer's output resistance; both LO pins high, as at the operating point of if_block.
