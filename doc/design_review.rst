@@ -170,12 +170,12 @@ The plan was read against the specification before any circuit was drawn, and th
    * - R4.8
      - No row showed the mixer gm loop's stability, although it once oscillated. The mixer's replica switch finger was 1 um against 5 um switch fingers, XBY's comment gave 2 kOhm, and the review table's rows 2, 5 and 7 described the first cut.
      - moderate
-     - bench mixer_loop steps 0.1 uA into MIXIN and reads the overshoot of the closure's mirror gate: 8.5, 7.8 and 10.9 % at tt, ss_cold and ff_hot. The replica switch is one 5 um finger, which reads if_block's headroom 29 mV lower and correct. XBY's comment gives 4.4 kOhm at tt and 5.7 kOhm at ss_cold from lna_ac. Rows 2, 5 and 7 were rewritten in the previous revision.
-     - mixer_loop_stability at every corner
+     - bench mixer_loop steps 0.1 uA into MIXIN and reads the overshoot of the closure's mirror gate: 21.6, 14.4 and 33.8 % at tt, ss_cold and ff_hot, against the row's 15 %, so mixer_loop_stability is listed. A compensated closure with a one-finger 5 um replica switch gave 8.5, 7.8 and 10.9 % but was taken out with the mixer's first gm attempt (R4.9). XBY's comment gives 4.4 kOhm at tt and 5.7 kOhm at ss_cold from lna_ac. Rows 2, 5 and 7 were rewritten in the previous revision.
+     - mixer_loop_stability at every corner (listed)
    * - R4.9
      - The constant-gm loops took their replicas from single small fingers. Over ten samples at ss_cold lna_ac gave an LNA current of 45 to 128 uA, a gain of 1.70 to 9.54 dB (sigma 2.4 dB), channel 1 rejection of 25.9 to 31.6 dB and a mixer gm of 0.35 to 0.57 mS.
      - blocking
-     - The LNA loop's XLB has twelve fingers and XLA 32 at a sixth of its current, 53 uA for the loop against 7.6 uA, which passes the bias block's planned 20 uA on purpose. The gain sigma is 0.6 dB and every sample lies within 1.5 dB at tt and ss_cold (design note on the LNA bias over mismatch). The mixer loop's diode has five separate fingers and its loop drop was raised, which halves the gm spread, but 6 and 7 of ten samples still lie outside 10 %, because the loop copies a gate voltage onto xgm and xgm's own length and threshold offsets already give 7.2 %. A second attempt forced the tail current with a common-mode loop and left 2 and 3 samples outside, from the constant-gm core's own 11 % spread (design notes on the mixer gm over mismatch, attempts 1 and 2). The mixer rows stay listed.
+     - The LNA loop's XLB has twelve fingers and XLA 32 at a sixth of its current, 53 uA for the loop against 7.6 uA, which passes the bias block's planned 20 uA on purpose. The gain sigma is 0.6 dB and every sample lies within 1.5 dB at tt and ss_cold (design note on the LNA bias over mismatch). The mixer's gm leaves 10 % in 8 of ten samples at tt and at ss_cold. Five separate diode fingers and a larger loop drop halved the spread (6 and 7 outside), because the loop copies a gate voltage onto xgm and xgm's own length and threshold offsets already give 7.2 %, but that change was taken out again when the model's detector block deck found no operating point at ss_cold with it. A forced tail current, tried on a copy, left 2 and 3 outside, from the constant-gm core's own 11 % spread (design notes on the mixer gm over mismatch, attempts 1 and 2). The mixer rows stay listed.
      - lna_gain_mismatch_tt, lna_gain_mismatch_ss, rejection_ch1_mismatch, tank1_q_mismatch, tank2_q_mismatch, mixer_gm_mismatch_tt and mixer_gm_mismatch_ss (lna_ac, ten samples), lna_ac_operating_point
    * - R5.7
      - The idle LNA cell passed the neighbour around the selected tank: channel 1 rejection at 2.47 GHz was 31.82 dB at MIXIN against 33.95 dB at TANK1 at tt, because the biased idle input device coupled its gate signal into X, the idle tank and the idle coupling capacitor.

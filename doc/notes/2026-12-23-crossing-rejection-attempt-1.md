@@ -10,7 +10,7 @@ XVC is taken out, and the resonators' motional inductance is set again so that t
 
 ## Result
 
-rf_ch1 ran at the five crossings of `bench/crossings/subtank.toml` with the command of `make record-crossings` (`signoff sim bench/crossings/subtank.toml rf_ch1 rf_ch2 --corner ss_hot_low,ff_hot_low,ss_best_passives,ff_worst_passives_cold,ff_worst_passives --out build/crossings/rf -j 10`, schematic with the extracted IF chain, 2 ps step). The channel 2 runs and the block benches of that record were stopped before they ended to leave the machine to CI, so `doc/records/crossings.md` was not written again and still holds the previous revision's figures.
+rf_ch1 ran at the five crossings of `bench/crossings/subtank.toml` with the command of `make record-crossings` (`signoff sim bench/crossings/subtank.toml rf_ch1 rf_ch2 --corner ss_hot_low,ff_hot_low,ss_best_passives,ff_worst_passives_cold,ff_worst_passives --out build/crossings/rf -j 10`, schematic with the extracted IF chain, 2 ps step). These runs held the mixer of the first gm attempt, whose nominal gm equals the present mixer's within 0.5 % (design note on the mixer gm over mismatch, attempt 1). The channel 2 runs and the block benches of that record were stopped before they ended to leave the machine to CI, so `doc/records/crossings.md` was not written again and still holds the previous revision's figures.
 
 | Where | Channel 1 rejection, lna_ac (dB) | rf_ch1 rejection (dB) | rf_ch1 gain (dB) | Aim |
 |---|---|---|---|---|

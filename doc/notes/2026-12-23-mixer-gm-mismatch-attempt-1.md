@@ -18,13 +18,15 @@ The aim is gm of xgm within 10 % of its no-mismatch value in every sample (0.463
 | tt | 0.214 to 0.701 | 0.350 to 0.599 | 6 |
 | ss_cold | 0.168 to 0.674 | 0.303 to 0.565 | 7 |
 
-The sigma about halved (34 % to 17.6 % at tt) but the aim is missed. Forty samples at tt put the remaining spread in the diode fingers (10.9 %), xgm itself (5.6 %), xbk (3.5 %) and the PMOS mirror (2.6 %).
+The sigma about halved (34 % to 17.6 % at tt) but the aim is missed.
+
+The change was taken out of the design again. In the CI run of the first commit that held it, the model's detector block deck (subtank/blocks.py, the mixer, IF chain and detector with both LO pins high) found no operating point at ss_cold: gmin and source stepping and the transient operating point all failed. With xdd at 1 um instead of 0.3 um the operating point converged, but the loop lost its bias (gm 0.32 mS at tt and 0.21 mS at ss_cold, and mixer_loop read the step the wrong way at ss_cold). The mixer is therefore the previous revision's, and the rows mixer_gm_mismatch_tt, mixer_gm_mismatch_ss and mixer_loop_stability stand in `signoff/pending`. Forty samples at tt put the remaining spread in the diode fingers (10.9 %), xgm itself (5.6 %), xbk (3.5 %) and the PMOS mirror (2.6 %).
 
 ## Why sizing alone cannot reach it
 
 The loop copies a gate voltage onto xgm, whose gm moves 1.4 % a mV of gate voltage at tt. xgm's own mismatch at a fixed gate voltage is already 7.2 % sigma (sixty samples at tt), of which the per-instance length offset is a large part (2 nm moves gm by about 3.5 % at l = 0.13 um). Reaching 2 % from the diode alone would take about sixty diode fingers and 140 uA. With xgm's current forced instead, its own share falls to 0.2 %, so the next attempt forces the tail current (a common-mode loop on the loads against a reference from the constant-gm core).
 
-## Nominal figures after the change
+## Nominal figures of attempt 1
 
 | Corner | gm (mS) | xgm current (uA) | mix_start_us | overshoot_pct (mixer_loop) |
 |---|---|---|---|---|
