@@ -13,7 +13,7 @@ XMPB VBN PG VDD VDD sg13_lv_pmos w=2u l=1u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.
 * LNA's own drain voltage. XLB runs at the input device's current density, so VG_LNA gives the 29-finger
 * input device 29/12 of XLB's current. XLB's threshold mismatch reaches the LNA current twice, through the
 * loop and through that copy, so XLB has twelve fingers: with one finger the LNA current spread by 30 %
-* (sigma) over mismatch at ss_cold and its gain by 2.4 dB, with twelve by 6 % and 0.66 dB (lna_ac, ten
+* (sigma) over mismatch at ss_cold and its gain by 2.4 dB, with twelve by 6 % and 0.64 dB (lna_ac, ten
 * samples at tt and at ss_cold). That costs 45 uA here, 54 uW at tt, against a receiver power of about
 * 0.38 mW and the 0.6 mW limit.
 XLB XB VG_LNA VSS VSS sg13_lv_nmos w=14.4u l=0.2u ng=12 as=2.45p ad=2.45p ps=18.4u pd=18.4u $ twelve fingers of the LNA input device, 45.4 uA at tt

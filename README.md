@@ -116,6 +116,6 @@ Everything that is not met is listed in `signoff/pending`, which CI prints:
 - the LNA's gm spread over the corners, over the 10 % aim of the design review;
 - the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving, not rerun on this revision).
 
-Channel 1 rejection holds at least 32.15 dB by lna_ac at all 36 combinations of process, supply, temperature and passives, and rf_ch1 gives 31.94 to 35.43 dB at the five crossings of the crossings record's configuration. The lowest gain at a crossing is 46.79 dB on channel 1 at ss, 1.08 V, 70 C with worst-case passives, which the rows gain_ch1_hot and rejection_ch1_hot keep. `doc/records/crossings.md` still holds the previous revision's figures, because its channel 2 runs and block benches were stopped on this revision to leave the machine to CI.
+Channel 1 rejection holds at least 32.15 dB by lna_ac (schematic, `make record-map`) at all 36 combinations of process, supply, temperature and passives, and rf_ch1 (schematic with the extracted IF chain) gives 31.94 to 35.43 dB at the five crossings of the crossings record's configuration (design note on the crossing rejection, attempt 1). The lowest channel 1 gain at a crossing is 46.79 dB at ss, 1.08 V, 70 C with worst-case passives (the same runs), which the rows gain_ch1_hot and rejection_ch1_hot keep. `doc/records/crossings.md` still holds the previous revision's figures, because its channel 2 runs and block benches were stopped on this revision to leave the machine to CI.
 
 The CI record (`doc/records/ci.md`) gives the wall time and the five longest benches of the CI run that it names. The rows added in this revision bring 40 runs of lna_start and lna_change over mismatch (about 100 minutes of CPU). A clean-clone run of this revision's first commit with every run started at once (`-j 96`, about 125 runs) had used only about 10 CPU-minutes of each long tank bench after 50 minutes and was on course for about 110 minutes, over the budget of 90 minutes. `make signoff` now gives signoff one job a core, which starts the long benches of the locked rows first; that CI run has not been made yet.

@@ -20,13 +20,13 @@ We found the share of each device by turning off the mismatch of one device at a
 
 ## Fix
 
-XLB has twelve fingers at the input device's current density (45 uA at tt), XLA 32 fingers at a sixth of that current, set by a mirror ratio of six, and the loop drop is about 0.1 V. XCA has eight fingers so that XLA stays 41 mV above its saturation edge at ss_cold (with two fingers it was 10 mV into triode there). Over the same ten samples (lna_ac, schematic, with the other changes of this revision):
+XLB has twelve fingers at the input device's current density (45 uA at tt), XLA 32 fingers at a sixth of that current, set by a mirror ratio of six, and the loop drop is about 0.1 V. XCA has eight fingers so that XLA stays 41 mV above its saturation edge at ss_cold (with two fingers it was 10 mV into triode there). Over the same ten samples (`signoff sim signoff/subtank.toml lna_ac`, schematic, on the submitted revision):
 
 | Corner | LNA current (uA) | Gain (dB) | Gain sigma (dB) | Channel 1 rejection (dB) |
 |---|---|---|---|---|
-| tt | 95.7 to 115.3 | 8.11 to 10.11 | 0.65 | 34.04 to 34.88 |
-| ss_cold | 72.9 to 90.1 | 5.03 to 7.05 | 0.66 | 31.76 to 32.58 |
+| tt | 95.7 to 115.3 | 8.10 to 10.11 | 0.64 | 34.03 to 34.94 |
+| ss_cold | 72.9 to 90.1 | 5.01 to 6.93 | 0.61 | 31.79 to 32.54 |
 
-The no-mismatch gains are 9.36 and 6.31 dB, so every sample lies within 1.5 dB (rows lna_gain_mismatch_tt and lna_gain_mismatch_ss), the lowest by 0.25 and 0.22 dB. The sigma is a little over the 0.6 dB that was expected; part of it is the mixer's input, whose bias still spreads over mismatch (design notes on the mixer gm over mismatch). A sixteen-finger XLB took another 15 uA and gave a sigma of 0.54 and 0.56 dB, which was not worth the current.
+The no-mismatch gains are 9.36 and 6.31 dB, so every sample lies within 1.5 dB (rows lna_gain_mismatch_tt and lna_gain_mismatch_ss), the lowest by 0.24 and 0.20 dB. The sigma is a little over the 0.6 dB that was expected; part of it is the mixer's input, whose bias still spreads over mismatch (design notes on the mixer gm over mismatch). A sixteen-finger XLB took another 15 uA and gave a sigma of 0.54 and 0.56 dB, which was not worth the current.
 
 The loop costs 53 uA instead of 7.6 uA, about 54 uW more at tt. The bias block's planned 20 uA is passed on purpose: without it one die in ten at ss_cold loses about 5 dB of gain and 4 dB of channel 1 rejection, and the receiver stays well under the 0.6 mW limit.
