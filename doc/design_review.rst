@@ -182,3 +182,8 @@ The plan was read against the specification before any circuit was drawn, and th
      - major
      - XSX grounds X while the channel is idle. The input device keeps its bias, so no gate is recharged at a channel change. The loss between TANK1 and MIXIN is 0.35, 0.50 and 0.28 dB at tt, ss_cold and ff_hot and at most 0.52 dB over the map (design note on the idle cell's path).
      - lna_ac prints rej1_tank_db and rej1_loss_db at every corner, ``make record-map``
+   * - R5.8
+     - The datasheet's tables were of an earlier revision, and it omitted the gain below 45 dB on some dies and DET_REF's mismatch against DET_OUT.
+     - minor
+     - Tables renewed from the closing CI run. Both caveats stated.
+     - ``make datasheet``

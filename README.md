@@ -58,7 +58,7 @@ The table is written by `make datasheet` from the run folders of the last `make 
 | gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
 | gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
 
-From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name. The table is of revision b41c7ab and does not hold for this revision's LNA bias, LNA and resonators, which changed after it. This revision draws about 0.38 mW at tt (the bias block's figure).
 
 <!-- results: end -->
 
@@ -112,7 +112,8 @@ Other targets:
 The results table above is still that of the CI run of revision b41c7ab. The LNA bias loop, the idle drain clamp, the load precharge, and the tank (its trim capacitor removed and the resonators recentred) changed after it, so the table is renewed from the next CI run. This revision's figures, each with its run, are in the design notes on the LNA bias over mismatch, the idle cell's path, the load precharge, the cascode gate charge, the crossing rejection (attempt 1) and the mixer gm over mismatch (attempts 1 and 2), and in the rejection map (`doc/records/map.md`).
 
 Everything that is not met is listed in `signoff/pending`, which CI prints:
-- the mixer transconductor's gm over ten mismatch samples, outside 10 % in 8 of 10 samples at tt and at ss_cold (rows mixer_gm_mismatch_tt and mixer_gm_mismatch_ss, two recorded attempts), and the mixer gm loop's step overshoot, 33.8 % at ff_hot against 15 % (row mixer_loop_stability);
+- the mixer transconductor's gm over ten mismatch samples, outside 10 % in 8 of 10 samples at tt and at ss_cold (rows mixer_gm_mismatch_tt and mixer_gm_mismatch_ss, two recorded attempts), and with it the receiver's gain falls below 45 dB on some samples;
+- the mixer gm loop's step overshoot, 33.8 % at ff_hot against 15 % (row mixer_loop_stability);
 - the LNA's gm spread over the corners, over the 10 % aim of the design review;
 - the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving, not rerun on this revision).
 

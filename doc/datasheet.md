@@ -23,7 +23,7 @@ Analog top (`subtank`):
 | TANK2 | inout | FBAR pad of channel 2 (2.47 GHz). The resonator is placed between the pad and VSS |
 | LOP, LON | input | differential LO at 2.44 GHz |
 | DET_OUT | output | detector output, which rises with the square of the IF amplitude |
-| DET_REF | output | replica baseline of the detector |
+| DET_REF | output | replica baseline of the detector. It matches DET_OUT's no-signal level only to within the detector's and replica's mismatch, which can exceed the step of a small signal, so a slicer's threshold is set for each die (for example from a preamble) |
 | BIAS_EN | input | enables the reference, the LNA and mixer gm loops and the precharge pulse |
 | LNA_EN1, LNA_EN2 | input | bias the LNA of channel 1 or 2. The load of an idle LNA carries no current, and its tank is held at its operating DC level |
 | RX_EN | input | releases the servo integrator. While it is low the integrator capacitors are held at their common mode |
@@ -73,7 +73,7 @@ A channel change at the pins is taken only when two successive synchronised samp
 
 ## Results
 
-The table below is written by `make datasheet` from the run folders of the last `make signoff`, and the line under it names that run. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives). A row with mismatch samples gives its worst sample, or its range where it has no limit. The source column says where each figure comes from:
+The table below is written by `make datasheet` from the run folders of the last `make signoff`, and the line under it names that run. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, 0 C, worst-case passives) and ff_hot (1.32 V, 70 C, best-case passives). A row with mismatch samples gives its worst sample, or its range where it has no limit. The gain rows are taken without mismatch. With the mixer transconductor's gm spread over mismatch (see `signoff/pending`), the gain falls below 45 dB on some dies. The source column says where each figure comes from:
 
 - model: the Python error-and-noise model, fed by block simulations at the same corner.
 - schematic with the extracted IF chain: Magic's C-only extraction of the drawn IF chain with each set of parallel fingers written as m copies of one finger, and every other block as its schematic with estimated wire loads.
@@ -119,7 +119,7 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 | gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
 | gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
 
-From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
+From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name. The tables of this section are of revision b41c7ab and do not hold for this revision's LNA bias, LNA and resonators, which changed after it. This revision draws about 0.38 mW at tt (the bias block's figure).
 
 The model's parameters, from the block simulations of the ber bench in the same run:
 
@@ -161,7 +161,7 @@ The error-and-noise model (`subtank/model.py`) forms the receiver's gain, its no
 | transient of the bias, mixer, IF chain and detector, LO running, tone at the mixer gate | conversion gain from the mixer gate to the detector input at 30 MHz |
 | transient of the same blocks, LO pins both high, with a 30 MHz tone into the mixer loads | the detector's square-law coefficient and output time constant |
 
-Every .ac and .noise run fails if the chain's differential DC at the detector input exceeds 10 mV, so the chain is never read while one switch is hard on. The gain is the LNA's .ac gain at the channel centre times the conversion gain. The noise at the detector input adds, at each IF frequency, the LNA's noise from both sides of the LO and the transconductor's noise through the conversion gain, shaped by the post-mixer transimpedance, to the post-mixer density. The square-law detector and its output pole turn a tone and that noise into a zero level and a one level, each taken as Gaussian, and a bit is decided at the threshold with the fewest errors. The sensitivity is the power available from the 50 ohm source at which the error rate is 1E-3.
+Every .ac and .noise run fails if the chain's differential DC at the detector input exceeds 10 mV, so the chain is never read while one switch is hard on. The gain is the LNA's .ac gain at the channel centre times the conversion gain. The noise at the detector input adds, at each IF frequency, the LNA's noise from both sides of the LO and the transconductor's noise through the conversion gain, shaped by the post-mixer transimpedance, to the post-mixer density. The square-law detector and its output pole turn a tone and that noise into a zero level and a one level, each taken as Gaussian, and a bit is decided at the threshold with the fewest errors, which a slicer must find for each die. The sensitivity is the power available from the 50 ohm source at which the error rate is 1E-3.
 
 The post-mixer transimpedance peaks below 1 MHz and falls 3 dB at 17 to 24 MHz over the three corners, so the 30 MHz IF sits on its upper slope (the model parameters under the results). The model is small-signal, so it ignores the IF chain's limiting, which sets in about 20 dB above the sensitivity. It counts the switches' noise as if both were always on, which is pessimistic, and applies channel 1's conversion gain to channel 2's gain curve.
 
