@@ -504,8 +504,8 @@ def record_ci():
         "`.ci/run` builds the control block for co-simulation, draws and extracts the IF chain, runs the unit tests and"
         " then `make signoff`: the IF chain's own configuration (DRC, LVS, extraction, its row and its layout fault,"
         " under a minute), then the receiver's configuration over every locked row at the three corners, and its"
-        " planted faults. `make signoff` starts every run of the receiver at once (`-j 96`), so that no run waits for a"
-        " slot.",
+        " planted faults. `make signoff` gives the receiver's configuration one job a core, and signoff starts the runs"
+        " in the order of the rows, so the long tank benches of the locked rows start first.",
         "",
         "The benches with RF through a tank use trapezoidal integration at a 2 ps (gain and rejection) or 3 ps (eyes)"
         " maximum step, which is never coarsened, and their LO is a behavioural source, which sets no breakpoints"

@@ -25,44 +25,56 @@ The table is written by `make datasheet` from the run folders of the last `make 
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 54.12 | 52.16 | 55.5 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 53.72 | 51.81 | 55.33 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 32.32 | 32.02 | 32.79 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 45.58 | 43.08 | 50.18 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.21 |  |  | schematic with the extracted IF chain |
-| power (mW) | at most 0.6 | 0.2958 |  |  | schematic with the extracted IF chain |
+| gain_ch1 (dB) | at least 45 | 54.66 | 49.54 | 55.67 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 54.3 | 49.33 | 55.47 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 35.19 | 32.35 | 34.68 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 57.71 | 52.17 | 61.84 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 17.97 |  |  | schematic with the extracted IF chain |
+| power (mW) | at most 0.6 | 0.3803 |  |  | schematic with the extracted IF chain |
 | if_offset (mV) | at most 2 | 0.7525 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
 | if_offset_open (mV) | none, stretch | 1.086 to 47.38 (30 samples) |  |  | schematic with the extracted IF chain |
 | servo_corner (kHz) | 200 to 1000 | 591.5 | 417.1 | 792.3 | schematic with the extracted IF chain |
 | servo_stability (deg) | at least 60 | 78.92 | 80.32 | 79.18 | schematic with the extracted IF chain |
-| startup (us) | at most 6 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
-| startup_mismatch (us) | at most 6 | 1.541 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.3709 | 0.5407 | 0.3436 | schematic |
-| tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
-| load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
-| burst_eye (mV) | at least 10 | 83.78 | 55.14 | 102.3 | schematic with the extracted IF chain |
-| wakeup_eye (mV) | at least 10 | 86.51 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.7518 | 0.177 | 0.6265 | model |
-| sensitivity (dBm) | at most -60, stretch | -72.01 | -70.26 | -72.27 | model |
+| startup (us) | at most 6 | 0.9791 | 1.242 | 0.7697 | schematic with the extracted IF chain |
+| startup_mismatch (us) | at most 6 | 1.272 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
+| bias_start (us) | at most 2 | 0.2493 | 0.5561 | 0.5329 | schematic |
+| tank_stability | at most 0.01 | 0.0005055 | 0.0003357 | 0.0008404 | schematic |
+| load_damping (%) | at most 10 | 1.11 | 0.9627 | 1.398 | schematic |
+| burst_eye (mV) | at least 10 | 77.19 | 64.64 | 84.03 | schematic with the extracted IF chain |
+| wakeup_eye (mV) | at least 10 | 79.83 |  |  | schematic with the extracted IF chain |
+| model_gain (dB) | at most 1.5 | 0.9571 | 1.211 | 1.186 | model |
+| sensitivity (dBm) | at most -60, stretch | -72.53 | -68.59 | -71.9 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
 | flow_hold (ns) | at least 0 | 0.093 |  |  | flow |
 | flow_routing | at most 0 | 0 |  |  | flow |
-| channel_change_settle (ns) | at most 500 | 28.32 | 390.8 | 29.93 | schematic |
-| lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
-| startup_ready (us) | at most 1.8 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
-| startup_ready_mismatch (us) | at most 1.8 | 1.541 (worst of 10 samples) | 1.646 (worst of 10 samples) |  | schematic with the extracted IF chain |
+| channel_change_settle (ns) | at most 500 | 312.8 | 36.59 | 200.2 | schematic |
+| lna_ready (us) | at most 1.5 | 0.4812 | 0.6931 | 0.3759 | schematic |
+| lna_ready_mismatch (us) | at most 1.5 | 0.9666 (worst of 10 samples) | 1.357 (worst of 10 samples) |  | schematic |
+| channel_change_settle_mismatch (ns) | at most 500 | 316.6 (worst of 10 samples) | 41.22 (worst of 10 samples) |  | schematic |
+| startup_ready (us) | at most 1.8 | 0.9791 | 1.242 | 0.7697 | schematic with the extracted IF chain |
+| startup_ready_mismatch (us) | at most 1.8 | 1.272 (worst of 10 samples) | 1.312 (worst of 10 samples) |  | schematic with the extracted IF chain |
 | channel_change_ready (us) | at most 1.05 | 0 | 0 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 54.87 | 52.34 | 54.87 | model |
-| gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
-| gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 55.62 | 50.75 | 54.48 | model |
+| gain_ch1_hot (dB) | at least 45 |  | 46.7 |  | schematic with the extracted IF chain |
+| rejection_ch1_hot (dB) | at least 30 |  | 31.96 |  | schematic with the extracted IF chain |
+| gain_ch2_hot (dB) | at least 45 |  | 46.47 |  | schematic with the extracted IF chain |
+| lna_gain_mismatch_tt (dB) | 7.86 to 10.86 | 8.103 (worst of 10 samples) |  |  | schematic |
+| lna_gain_mismatch_ss (dB) | 4.81 to 7.81 |  | 5.014 (worst of 10 samples) |  | schematic |
+| rejection_ch1_mismatch (dB) | at least 30 | 34.03 (worst of 10 samples) | 31.79 (worst of 10 samples) |  | schematic |
+| tank1_q_mismatch | 0 to 3290 | 2133 (worst of 10 samples) | 2025 (worst of 10 samples) |  | schematic |
+| tank2_q_mismatch | 0 to 3290 | 2111 (worst of 10 samples) | 2008 (worst of 10 samples) |  | schematic |
+| mixer_gm_mismatch_tt (mS) | 0.417 to 0.51 | 0.2138 (worst of 10 samples) |  |  | schematic |
+| mixer_gm_mismatch_ss (mS) | 0.38 to 0.465 |  | 0.1676 (worst of 10 samples) |  | schematic |
+| mixer_loop_stability (%) | at most 15 | 21.6 | 14.36 | 33.84 | schematic |
+| lna_ac_operating_point | at least 1 | 1 | 1 | 1 | schematic |
 
-From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name. The table is of revision b41c7ab and does not hold for this revision's LNA bias, LNA and resonators, which changed after it. This revision draws about 0.38 mW at tt (the bias block's figure).
+From the `.ci/run` of revision 9e489e0 on 2026-12-23, which took 93 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 <!-- results: end -->
 
-That CI run exited with status 2: every row passed, but the patches of two planted faults no longer applied to the changed layout script and mixer netlist. The rewritten patches were checked with `signoff run signoff/subtank.toml --only faults`.
+That CI run ended in SIGNOFF OPEN, which is not signed off. The IF chain's configuration passed, and of the receiver's 42 rows the three mixer rows listed in `signoff/pending` failed and every other row passed. All four planted faults of the receiver (logic_no_break, servo_sign, lna_loop_startup and mixer_load_decimal) and the IF chain's layout fault were caught.
 
 ## Set-up and use
 
@@ -73,9 +85,9 @@ make burst    # the receiver in its receive state, typical corner: bits 101 at -
 make test     # unit tests of the measurement, model, record and datasheet modules, and the RTL benches
 ```
 
-`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision b41c7ab the run at tt used 26 minutes of CPU with every core busy. A time point of the analog top cost 1.4 to 1.7 ms on that machine with a few runs beside it (cost record) and about 2.45 ms on the machine of earlier runs, so the run takes half an hour to three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
+`make burst` is one ngspice run of the analog top over 3.21 us at the tanks' 3 ps step, 1.07 million time points. In the CI run of revision 9e489e0 the run at tt used 34 minutes of CPU with every core busy (CI record). A time point of the analog top cost 1.4 to 1.7 ms on this machine with a few runs beside it (cost record) and about 2.45 ms on the machine of earlier runs, so the run takes half an hour to three quarters of an hour of one core on its own. `CORNER=ss_cold` runs another corner. The tools must be on the PATH: ngspice 45 with the IHP SG13G2 models and KLayout PCells under `$PDK_ROOT`, Icarus Verilog, Python 3 with NumPy, the OpenROAD flow scripts in `$FLOW_HOME` for the logic, and `signoff`. `$PYTHON_EXE` must name a Python with KLayout's `klayout` module, which draws the IF chain.
 
-`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners and the project's own rows, and CI runs exactly that after the unit tests. In the CI run of revision b41c7ab the IF chain's configuration ended in SIGNOFF PASS with its layout fault caught, and the receiver's 30 rows all passed, but two of its planted faults (servo_sign and mixer_load_decimal) could not be applied, because their patches still named the old layout script and the old comment marker of the mixer, so that run ended in SIGNOFF FAIL. The patches were rewritten for the present files and rerun with `signoff run signoff/subtank.toml --only faults`: both apply, servo_sign gives a phase margin of -99.7 to -101.1 degrees against the row's 60, and mixer_load_decimal a model chain gain of 31.8 to 37.7 dB against the row's 45, so both fail their rows as planted. That run had not ended its clean comparison runs when this revision was committed, so its verdict is not recorded here. The whole of CI has not been rerun on that revision. The release runs were last tried on revision 903e396, before the IF chain's redesign, where both ended in SIGNOFF PASS; they have not been tried on this revision. The design-review aims in `signoff/pending` are the project's own items, which no release run judges, and they stay open.
+`signoff` is the project's sign-off tool and is needed to run any bench. Only a run that ends in SIGNOFF PASS is signed off. `make signoff` runs `signoff run signoff/ifchain.toml` on the drawn IF chain and then `signoff run signoff/subtank.toml` over every locked row at the three corners and the project's own rows, and CI runs exactly that after the unit tests. In the CI run of revision 9e489e0 the IF chain's configuration ended in SIGNOFF PASS, and the receiver's in SIGNOFF OPEN with the three mixer rows of `signoff/pending` failed, as the results section gives. The release runs were last tried on revision 903e396, before the IF chain's redesign, where both ended in SIGNOFF PASS; they have not been tried on this revision. The design-review aims in `signoff/pending` are the project's own items, which no release run judges, and they stay open.
 
 Other targets:
 
@@ -109,7 +121,7 @@ Other targets:
 
 ## Open items
 
-The results table above is still that of the CI run of revision b41c7ab. The LNA bias loop, the idle drain clamp, the load precharge, and the tank (its trim capacitor removed and the resonators recentred) changed after it, so the table is renewed from the next CI run. This revision's figures, each with its run, are in the design notes on the LNA bias over mismatch, the idle cell's path, the load precharge, the cascode gate charge, the crossing rejection (attempt 1) and the mixer gm over mismatch (attempts 1 and 2), and in the rejection map (`doc/records/map.md`).
+The results table above is from the CI run of revision 9e489e0, whose netlists and benches are those of this revision. Further figures, each with its run, are in the design notes on the LNA bias over mismatch, the idle cell's path, the load precharge, the cascode gate charge, the crossing rejection (attempt 1) and the mixer gm over mismatch (attempts 1 and 2), and in the rejection map (`doc/records/map.md`).
 
 Everything that is not met is listed in `signoff/pending`, which CI prints:
 - the mixer transconductor's gm over ten mismatch samples, outside 10 % in 8 of 10 samples at tt and at ss_cold (rows mixer_gm_mismatch_tt and mixer_gm_mismatch_ss, two recorded attempts), and with it the receiver's gain falls below 45 dB on some samples;
@@ -119,4 +131,4 @@ Everything that is not met is listed in `signoff/pending`, which CI prints:
 
 Channel 1 rejection holds at least 32.15 dB by lna_ac (schematic, `make record-map`) at all 36 combinations of process, supply, temperature and passives, and rf_ch1 (schematic with the extracted IF chain) gives 31.94 to 35.43 dB at the five crossings of the crossings record's configuration (design note on the crossing rejection, attempt 1). The lowest channel 1 gain at a crossing is 46.79 dB at ss, 1.08 V, 70 C with worst-case passives (the same runs), which the rows gain_ch1_hot and rejection_ch1_hot keep. `doc/records/crossings.md` still holds the previous revision's figures, because its channel 2 runs and block benches were stopped on this revision to leave the machine to CI.
 
-The CI record (`doc/records/ci.md`) gives the wall time and the five longest benches of the CI run that it names. The rows added in this revision bring 40 runs of lna_start and lna_change over mismatch (about 100 minutes of CPU). A clean-clone run of this revision's first commit with every run started at once (`-j 96`, about 125 runs) had used only about 10 CPU-minutes of each long tank bench after 50 minutes and was on course for about 110 minutes, over the budget of 90 minutes. `make signoff` now gives signoff one job a core, which starts the long benches of the locked rows first; that CI run has not been made yet.
+The CI record (`doc/records/ci.md`) gives the wall time and the five longest benches of the CI run that it names. The CI run of revision 9e489e0, with one signoff job a core, took 93 minutes (5577 s), over the budget of 90 minutes and within the 120-minute stop. Its tail is the rows at 70 C (gain_ch1_hot, rejection_ch1_hot and gain_ch2_hot). signoff starts their runs in row order, about 66 minutes into the receiver's run, and rf_ch1's run at ss, 1.08 V, 70 C then runs alone for about 21 minutes. Moving those rows up in the configuration, so that their runs start with the other tank benches, has not been tried.

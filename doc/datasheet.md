@@ -86,57 +86,69 @@ The noise figure is an estimate that cascades the LNA and IF-chain .noise result
 
 | Row | Limit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|
-| gain_ch1 (dB) | at least 45 | 54.12 | 52.16 | 55.5 | schematic with the extracted IF chain |
-| gain_ch2 (dB) | at least 45 | 53.72 | 51.81 | 55.33 | schematic with the extracted IF chain |
-| rejection_ch1 (dB) | at least 30 | 32.32 | 32.02 | 32.79 | schematic with the extracted IF chain |
-| rejection_ch2 (dB) | at least 30 | 45.58 | 43.08 | 50.18 | schematic with the extracted IF chain |
-| noise_figure (dB) | at most 25 | 18.21 |  |  | schematic with the extracted IF chain |
-| power (mW) | at most 0.6 | 0.2958 |  |  | schematic with the extracted IF chain |
+| gain_ch1 (dB) | at least 45 | 54.66 | 49.54 | 55.67 | schematic with the extracted IF chain |
+| gain_ch2 (dB) | at least 45 | 54.3 | 49.33 | 55.47 | schematic with the extracted IF chain |
+| rejection_ch1 (dB) | at least 30 | 35.19 | 32.35 | 34.68 | schematic with the extracted IF chain |
+| rejection_ch2 (dB) | at least 30 | 57.71 | 52.17 | 61.84 | schematic with the extracted IF chain |
+| noise_figure (dB) | at most 25 | 17.97 |  |  | schematic with the extracted IF chain |
+| power (mW) | at most 0.6 | 0.3803 |  |  | schematic with the extracted IF chain |
 | if_offset (mV) | at most 2 | 0.7525 (worst of 30 samples) |  |  | schematic with the extracted IF chain |
 | if_offset_open (mV) | none, stretch | 1.086 to 47.38 (30 samples) |  |  | schematic with the extracted IF chain |
 | servo_corner (kHz) | 200 to 1000 | 591.5 | 417.1 | 792.3 | schematic with the extracted IF chain |
 | servo_stability (deg) | at least 60 | 78.92 | 80.32 | 79.18 | schematic with the extracted IF chain |
-| startup (us) | at most 6 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
-| startup_mismatch (us) | at most 6 | 1.541 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
-| bias_start (us) | at most 2 | 0.3709 | 0.5407 | 0.3436 | schematic |
-| tank_stability | at most 0.01 | 0.0002275 | 0.0002268 | 0.0003043 | schematic |
-| load_damping (%) | at most 10 | 1.583 | 1.385 | 1.867 | schematic |
-| burst_eye (mV) | at least 10 | 83.78 | 55.14 | 102.3 | schematic with the extracted IF chain |
-| wakeup_eye (mV) | at least 10 | 86.51 |  |  | schematic with the extracted IF chain |
-| model_gain (dB) | at most 1.5 | 0.7518 | 0.177 | 0.6265 | model |
-| sensitivity (dBm) | at most -60, stretch | -72.01 | -70.26 | -72.27 | model |
+| startup (us) | at most 6 | 0.9791 | 1.242 | 0.7697 | schematic with the extracted IF chain |
+| startup_mismatch (us) | at most 6 | 1.272 (worst of 10 samples) |  |  | schematic with the extracted IF chain |
+| bias_start (us) | at most 2 | 0.2493 | 0.5561 | 0.5329 | schematic |
+| tank_stability | at most 0.01 | 0.0005055 | 0.0003357 | 0.0008404 | schematic |
+| load_damping (%) | at most 10 | 1.11 | 0.9627 | 1.398 | schematic |
+| burst_eye (mV) | at least 10 | 77.19 | 64.64 | 84.03 | schematic with the extracted IF chain |
+| wakeup_eye (mV) | at least 10 | 79.83 |  |  | schematic with the extracted IF chain |
+| model_gain (dB) | at most 1.5 | 0.9571 | 1.211 | 1.186 | model |
+| sensitivity (dBm) | at most -60, stretch | -72.53 | -68.59 | -71.9 | model |
 | logic_bench | at most 0 | 0 |  |  | logic |
 | logic_reset | at most 0 | 0 |  |  | logic |
 | flow_setup (ns) | at least 0 | 36.14 |  |  | flow |
 | flow_hold (ns) | at least 0 | 0.093 |  |  | flow |
 | flow_routing | at most 0 | 0 |  |  | flow |
-| channel_change_settle (ns) | at most 500 | 28.32 | 390.8 | 29.93 | schematic |
-| lna_ready (us) | at most 1.5 | 0.6185 | 0.9309 | 0.4894 | schematic |
-| startup_ready (us) | at most 1.8 | 0.9798 | 1.243 | 0.7699 | schematic with the extracted IF chain |
-| startup_ready_mismatch (us) | at most 1.8 | 1.541 (worst of 10 samples) | 1.646 (worst of 10 samples) |  | schematic with the extracted IF chain |
+| channel_change_settle (ns) | at most 500 | 312.8 | 36.59 | 200.2 | schematic |
+| lna_ready (us) | at most 1.5 | 0.4812 | 0.6931 | 0.3759 | schematic |
+| lna_ready_mismatch (us) | at most 1.5 | 0.9666 (worst of 10 samples) | 1.357 (worst of 10 samples) |  | schematic |
+| channel_change_settle_mismatch (ns) | at most 500 | 316.6 (worst of 10 samples) | 41.22 (worst of 10 samples) |  | schematic |
+| startup_ready (us) | at most 1.8 | 0.9791 | 1.242 | 0.7697 | schematic with the extracted IF chain |
+| startup_ready_mismatch (us) | at most 1.8 | 1.272 (worst of 10 samples) | 1.312 (worst of 10 samples) |  | schematic with the extracted IF chain |
 | channel_change_ready (us) | at most 1.05 | 0 | 0 | 0 | schematic with the extracted IF chain |
-| model_chain_gain (dB) | at least 45 | 54.87 | 52.34 | 54.87 | model |
-| gain_ch1_hot (dB) | at least 45 |  | 49.01 |  | schematic with the extracted IF chain |
-| gain_ch2_hot (dB) | at least 45 |  | 48.63 |  | schematic with the extracted IF chain |
+| model_chain_gain (dB) | at least 45 | 55.62 | 50.75 | 54.48 | model |
+| gain_ch1_hot (dB) | at least 45 |  | 46.7 |  | schematic with the extracted IF chain |
+| rejection_ch1_hot (dB) | at least 30 |  | 31.96 |  | schematic with the extracted IF chain |
+| gain_ch2_hot (dB) | at least 45 |  | 46.47 |  | schematic with the extracted IF chain |
+| lna_gain_mismatch_tt (dB) | 7.86 to 10.86 | 8.103 (worst of 10 samples) |  |  | schematic |
+| lna_gain_mismatch_ss (dB) | 4.81 to 7.81 |  | 5.014 (worst of 10 samples) |  | schematic |
+| rejection_ch1_mismatch (dB) | at least 30 | 34.03 (worst of 10 samples) | 31.79 (worst of 10 samples) |  | schematic |
+| tank1_q_mismatch | 0 to 3290 | 2133 (worst of 10 samples) | 2025 (worst of 10 samples) |  | schematic |
+| tank2_q_mismatch | 0 to 3290 | 2111 (worst of 10 samples) | 2008 (worst of 10 samples) |  | schematic |
+| mixer_gm_mismatch_tt (mS) | 0.417 to 0.51 | 0.2138 (worst of 10 samples) |  |  | schematic |
+| mixer_gm_mismatch_ss (mS) | 0.38 to 0.465 |  | 0.1676 (worst of 10 samples) |  | schematic |
+| mixer_loop_stability (%) | at most 15 | 21.6 | 14.36 | 33.84 | schematic |
+| lna_ac_operating_point | at least 1 | 1 | 1 | 1 | schematic |
 
-From the `.ci/run` of revision b41c7ab on 2026-12-22, which took 68 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name. The tables of this section are of revision b41c7ab and do not hold for this revision's LNA bias, LNA and resonators, which changed after it. This revision draws about 0.38 mW at tt (the bias block's figure).
+From the `.ci/run` of revision 9e489e0 on 2026-12-23, which took 93 minutes, run folder `build/signoff/subtank`. An empty cell is a corner that the row does not name.
 
 The model's parameters, from the block simulations of the ber bench in the same run:
 
 | Model figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| gain, RF pin to detector input, channel 1 (dB) | 54.87 | 52.34 | 54.87 |
-| gain, RF pin to detector input, channel 2 (dB) | 54.69 | 52.19 | 54.91 |
-| LNA gain, RF pin to mixer gate at 2.41 GHz (dB) | 8.20 | 7.16 | 8.55 |
-| LNA 3 dB bandwidth at the mixer gate (MHz) | 1.25 | 1.12 | 1.12 |
+| gain, RF pin to detector input, channel 1 (dB) | 55.62 | 50.75 | 54.48 |
+| gain, RF pin to detector input, channel 2 (dB) | 55.39 | 50.68 | 54.38 |
+| LNA gain, RF pin to mixer gate at 2.41 GHz (dB) | 8.94 | 5.57 | 8.16 |
+| LNA 3 dB bandwidth at the mixer gate (MHz) | 1.12 | 1.12 | 1.00 |
 | conversion gain, mixer gate to detector input (dB) | 46.67 | 45.18 | 46.33 |
 | IF chain gain at 30 MHz (dB) | 37.82 | 37.50 | 37.01 |
 | post-mixer 3 dB band, low edge (MHz) | 0.473 | 0.355 | 0.596 |
 | post-mixer 3 dB band, high edge (MHz) | 25.1 | 21.1 | 29.9 |
 | detector step over mean-square input (1/V) | 1.51 | 1.82 | 1.2 |
 | detector output pole (MHz) | 1.58 | 1.31 | 1.93 |
-| noise at the detector input, rms (mV) | 32.1 | 31.8 | 29.2 |
-| input power for BER 1E-3 at 1 Mbps (dBm) | -72.01 | -70.26 | -72.27 |
+| noise at the detector input, rms (mV) | 32.2 | 31.8 | 29.3 |
+| input power for BER 1E-3 at 1 Mbps (dBm) | -72.53 | -68.59 | -71.90 |
 
 The IF chain's own configuration, on its drawn layout:
 
@@ -148,7 +160,7 @@ From the run folder `build/signoff/ifchain`.
 
 <!-- results: end -->
 
-That CI run exited with status 2: every row passed, but the patches of two planted faults no longer applied to the changed layout script and mixer netlist. The rewritten patches were checked with `signoff run signoff/subtank.toml --only faults`.
+That CI run ended in SIGNOFF OPEN, which is not signed off. The IF chain's configuration passed, and of the receiver's 42 rows the three mixer rows listed in `signoff/pending` failed and every other row passed. All four planted faults of the receiver (logic_no_break, servo_sign, lna_loop_startup and mixer_load_decimal) and the IF chain's layout fault were caught.
 
 ## Model
 
@@ -163,7 +175,7 @@ The error-and-noise model (`subtank/model.py`) forms the receiver's gain, its no
 
 Every .ac and .noise run fails if the chain's differential DC at the detector input exceeds 10 mV, so the chain is never read while one switch is hard on. The gain is the LNA's .ac gain at the channel centre times the conversion gain. The noise at the detector input adds, at each IF frequency, the LNA's noise from both sides of the LO and the transconductor's noise through the conversion gain, shaped by the post-mixer transimpedance, to the post-mixer density. The square-law detector and its output pole turn a tone and that noise into a zero level and a one level, each taken as Gaussian, and a bit is decided at the threshold with the fewest errors, which a slicer must find for each die. The sensitivity is the power available from the 50 ohm source at which the error rate is 1E-3.
 
-The post-mixer transimpedance peaks below 1 MHz and falls 3 dB at 17 to 24 MHz over the three corners, so the 30 MHz IF sits on its upper slope (the model parameters under the results). The model is small-signal, so it ignores the IF chain's limiting, which sets in about 20 dB above the sensitivity. It counts the switches' noise as if both were always on, which is pessimistic, and applies channel 1's conversion gain to channel 2's gain curve.
+The post-mixer transimpedance peaks below 1 MHz and falls 3 dB at 21 to 30 MHz over the three corners, so the 30 MHz IF sits on its upper slope (the model parameters under the results). The model is small-signal, so it ignores the IF chain's limiting, which sets in about 20 dB above the sensitivity. It counts the switches' noise as if both were always on, which is pessimistic, and applies channel 1's conversion gain to channel 2's gain curve.
 
 ## Plots
 
