@@ -126,6 +126,7 @@ The results table above is from the CI run of revision 9e489e0, whose netlists a
 Everything that is not met is listed in `signoff/pending`, which CI prints:
 - the mixer transconductor's gm over ten mismatch samples, outside 10 % in 8 of 10 samples at tt and at ss_cold (rows mixer_gm_mismatch_tt and mixer_gm_mismatch_ss, two recorded attempts), and with it the receiver's gain falls below 45 dB on some samples;
 - the mixer gm loop's step overshoot, 33.8 % at ff_hot against 15 % (row mixer_loop_stability);
+- the 1.5 dB gain margin at the worst crossing, which channel 2 misses by 0.03 dB (gain_ch2_hot 46.47 dB in the CI run of 9e489e0, schematic with the extracted IF chain);
 - the LNA's gm spread over the corners, over the 10 % aim of the design review;
 - the step-halving aim, which the gain deck misses at tt by reading gain and rejection 0.286 dB lower at 2 ps than at 1 ps (design note on the step halving, not rerun on this revision).
 
